@@ -17,3 +17,13 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 
 clean:
 	rm -rf build
+
+# CONTROLLER FOR CO-SIMULATION
+RTL := rtl/lanca_ctrl.sv
+build/ctrl/lanca_ctrl_cosim.vvp: rtl/lanca_ctrl_cosim.sv $(RTL)
+	@mkdir -p build/ctrl
+	iverilog -g2012 -s lanca_ctrl_cosim -o $@ $^
+
+.PHONY: ctrl
+ctrl: build/ctrl/lanca_ctrl_cosim.vvp
+all: ctrl

@@ -47,7 +47,7 @@ module lanca_ctrl (
     localparam int RESET_LEN   = 16;
     localparam int SIGN_WAIT   = 16;
     localparam int DEINT_MAX   = 1056;
-    localparam int DELAY       = 2;        // comparator delay, synchroniser and last-count rounding
+    localparam int DELAY       = 1;        // comparator delay, synchroniser and last-count rounding
     localparam int CAL_AVERAGE = 16;
 
     localparam logic [1:0] M_RESET = 2'd0, M_CAL = 2'd1, M_CYCLE = 2'd2;

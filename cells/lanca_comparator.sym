@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -20 -100 160 {}
+L 4 100 -20 100 160 {}
+L 7 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+T {vdd} -95 -6 0 0 0.2 0.2 {}
+L 7 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+T {vss} -95 14 0 0 0.2 0.2 {}
+L 7 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=inp dir=in}
+T {inp} -95 34 0 0 0.2 0.2 {}
+L 7 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=inn dir=in}
+T {inn} -95 54 0 0 0.2 0.2 {}
+L 7 100 80 120 80 {}
+B 5 117.5 77.5 122.5 82.5 {name=out dir=out}
+T {out} 95 74 0 1 0.2 0.2 {}
+L 7 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=en dir=in}
+T {en} -95 94 0 0 0.2 0.2 {}
+L 7 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=ib dir=inout}
+T {ib} -95 114 0 0 0.2 0.2 {}
+T {@symname} -60 165 0 0 0.25 0.25 {}
+T {@name} -60 -45 0 0 0.25 0.25 {}

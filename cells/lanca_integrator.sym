@@ -1,0 +1,51 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 260 100 260 {}
+L 4 -100 -20 -100 260 {}
+L 4 100 -20 100 260 {}
+L 7 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+T {vdd} -95 -6 0 0 0.2 0.2 {}
+L 7 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+T {vss} -95 14 0 0 0.2 0.2 {}
+L 7 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=in dir=inout}
+T {in} -95 34 0 0 0.2 0.2 {}
+L 7 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=dump dir=inout}
+T {dump} -95 54 0 0 0.2 0.2 {}
+L 7 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=refp dir=inout}
+T {refp} -95 74 0 0 0.2 0.2 {}
+L 7 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=refn dir=inout}
+T {refn} -95 94 0 0 0.2 0.2 {}
+L 7 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=rst dir=in}
+T {rst} -95 114 0 0 0.2 0.2 {}
+L 7 -120 140 -100 140 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=inten dir=in}
+T {inten} -95 134 0 0 0.2 0.2 {}
+L 7 100 160 120 160 {}
+B 5 117.5 157.5 122.5 162.5 {name=out dir=out}
+T {out} 95 154 0 1 0.2 0.2 {}
+L 7 -120 180 -100 180 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=vcm dir=in}
+T {vcm} -95 174 0 0 0.2 0.2 {}
+L 7 -120 200 -100 200 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=en dir=in}
+T {en} -95 194 0 0 0.2 0.2 {}
+L 7 -120 220 -100 220 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=ib dir=inout}
+T {ib} -95 214 0 0 0.2 0.2 {}
+T {@symname} -60 265 0 0 0.25 0.25 {}
+T {@name} -60 -45 0 0 0.25 0.25 {}

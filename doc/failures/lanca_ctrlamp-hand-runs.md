@@ -1,0 +1,5 @@
+# Hand runs without the HSPICE compatibility mode
+
+Early hand runs of the control amplifier showed a 4.5 mV systematic offset and a step-to-hold offset change near 1 mV. The same netlist under signoff gave 0.07 mV. signoff runs ngspice with `set ngbehavior=hsa` for sky130, and the hand runs had no compatibility mode, so the kit's expressions were evaluated differently.
+
+Hand runs now use a `.spiceinit` with `set ngbehavior=hsa` and `set num_threads=1`, and every figure in the notes comes from runs made that way or from signoff.
