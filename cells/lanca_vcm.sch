@@ -321,13 +321,13 @@ C {devices/lab_pin.sym} 2020 3270 0 0 {name=l71S lab=vdd}
 C {devices/lab_pin.sym} 2020 3300 0 0 {name=l71B lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=Mpin L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3630 0 0 {name=l72D lab=vss}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l72G lab=vcm}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l72G lab=drv}
 C {devices/lab_pin.sym} 20 3570 0 0 {name=l72S lab=hn}
 C {devices/lab_pin.sym} 20 3600 0 0 {name=l72B lab=hn}
 T {level shift up, own well} 40 3640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3600 0 0 {name=Mnin L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 3570 0 0 {name=l73D lab=vdd}
-C {devices/lab_pin.sym} 380 3600 0 0 {name=l73G lab=vcm}
+C {devices/lab_pin.sym} 380 3600 0 0 {name=l73G lab=drv}
 C {devices/lab_pin.sym} 420 3630 0 0 {name=l73S lab=ln}
 C {devices/lab_pin.sym} 420 3600 0 0 {name=l73B lab=vss}
 T {level shift down} 440 3640 0 0 0.2 0.2 {}
@@ -387,3 +387,46 @@ C {devices/capa.sym} 0 4200 0 0 {name=Cwire_dump value=20f}
 C {devices/lab_pin.sym} 0 4170 0 0 {name=l84p lab=dump}
 C {devices/lab_pin.sym} 0 4230 0 0 {name=l84m lab=vss}
 T {wire load (estimate)} 40 4240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4500 0 0 {name=Mea0 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4470 0 0 {name=lMea0D lab=ed}
+C {devices/lab_pin.sym} -20 4500 0 0 {name=lMea0G lab=vcm}
+C {devices/lab_pin.sym} 20 4530 0 0 {name=lMea0S lab=et}
+C {devices/lab_pin.sym} 20 4500 0 0 {name=lMea0B lab=vss}
+T {error amp pair 4/4: LVT for headroom at vcm} 40 4540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 4500 0 0 {name=Mea1 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 4470 0 0 {name=lMea1D lab=drv}
+C {devices/lab_pin.sym} 380 4500 0 0 {name=lMea1G lab=dump}
+C {devices/lab_pin.sym} 420 4530 0 0 {name=lMea1S lab=et}
+C {devices/lab_pin.sym} 420 4500 0 0 {name=lMea1B lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 4500 0 0 {name=Mel0 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 4530 0 0 {name=lMel0D lab=ed}
+C {devices/lab_pin.sym} 780 4500 0 0 {name=lMel0G lab=ed}
+C {devices/lab_pin.sym} 820 4470 0 0 {name=lMel0S lab=vdd}
+C {devices/lab_pin.sym} 820 4500 0 0 {name=lMel0B lab=vdd}
+T {load 2/8: long for gain} 840 4540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 4500 0 0 {name=Mel1 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 4530 0 0 {name=lMel1D lab=drv}
+C {devices/lab_pin.sym} 1180 4500 0 0 {name=lMel1G lab=ed}
+C {devices/lab_pin.sym} 1220 4470 0 0 {name=lMel1S lab=vdd}
+C {devices/lab_pin.sym} 1220 4500 0 0 {name=lMel1B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 4500 0 0 {name=Met0 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 4470 0 0 {name=lMet0D lab=et}
+C {devices/lab_pin.sym} 1580 4500 0 0 {name=lMet0G lab=nb}
+C {devices/lab_pin.sym} 1620 4530 0 0 {name=lMet0S lab=vss}
+C {devices/lab_pin.sym} 1620 4500 0 0 {name=lMet0B lab=vss}
+T {tail 0.5 uA} 1640 4540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 4500 0 0 {name=Met1 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 4470 0 0 {name=lMet1D lab=et}
+C {devices/lab_pin.sym} 1980 4500 0 0 {name=lMet1G lab=nb}
+C {devices/lab_pin.sym} 2020 4530 0 0 {name=lMet1S lab=vss}
+C {devices/lab_pin.sym} 2020 4500 0 0 {name=lMet1B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4800 0 0 {name=Mdoff L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4830 0 0 {name=lMdoffD lab=drv}
+C {devices/lab_pin.sym} -20 4800 0 0 {name=lMdoffG lab=en}
+C {devices/lab_pin.sym} 20 4770 0 0 {name=lMdoffS lab=vdd}
+C {devices/lab_pin.sym} 20 4800 0 0 {name=lMdoffB lab=vdd}
+T {drive high when off} 40 4840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4800 0 0 {name=Cc W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 4770 0 0 {name=lCcc0 lab=drv}
+C {devices/lab_pin.sym} 400 4830 0 0 {name=lCcc1 lab=vss}
+T {0.8 pF: dominant pole near 1 MHz} 440 4840 0 0 0.2 0.2 {}

@@ -47,7 +47,7 @@ module lanca_ctrl (
     localparam int RESET_LEN   = 16;
     localparam int SIGN_WAIT   = 16;
     localparam int DEINT_MAX   = 1056;
-    localparam int DELAY       = 1;        // comparator delay, synchroniser and last-count rounding
+    localparam int DELAY_HALF  = 3;        // comparator delay and synchroniser, in half counts
     localparam int CAL_AVERAGE = 16;
 
     localparam logic [1:0] M_RESET = 2'd0, M_CAL = 2'd1, M_CYCLE = 2'd2;
@@ -117,9 +117,15 @@ module lanca_ctrl (
 
     // CONVERSION RESULT
     // Signed subtraction first, so a near-zero input can read -1 before the sign is applied.
+    // The deintegration is timed in half counts and rounded to whole counts.
+    logic [11:0]        deint_half;
+    logic               deint_active;
+    logic signed [13:0] half_corrected;
     logic signed [12:0] count_corrected;
     logic signed [12:0] signed_code;
-    assign count_corrected = $signed({1'b0, f - deint_start}) - DELAY;
+    assign deint_active    = run_frames && (f >= deint_start) && !deint_done;
+    assign half_corrected  = $signed({2'b00, deint_half}) + 14'sd2 - DELAY_HALF;
+    assign count_corrected = half_corrected >>> 1;
     assign signed_code     = sign ? count_corrected : -count_corrected;
 
     // a frame that ends without a flip reads full scale in the same tick that stores it
@@ -137,12 +143,8 @@ module lanca_ctrl (
             sel         <= 1'b0;
             rng         <= 1'b0;
             sign        <= 1'b0;
-            deint_done  <= 1'b0;
             frame_short <= 1'b0;
             run_frames  <= 1'b0;
-            code        <= '0;
-            code_valid  <= 1'b0;
-            over_range  <= 1'b0;
             trim        <= 6'b100000;
             sar         <= 6'b100000;
             best_trim   <= 6'b100000;
@@ -151,7 +153,6 @@ module lanca_ctrl (
             cal_count   <= '0;
             cal_sum     <= '0;
             best_sum    <= 16'sh7fff;
-            result      <= '0;
         end else if (mode == M_RESET) begin
             rng <= range;
             case (entry)
@@ -211,27 +212,10 @@ module lanca_ctrl (
 
             // conversion frame
             if (run_frames) begin
-                if (f == 12'd0) begin
+                if (f == 12'd0)
                     frame_short <= short_conv && (mode == M_CYCLE);
-                    deint_done  <= 1'b0;
-                    code_valid  <= 1'b0;
-                end
                 if (f == deint_start - 12'd1)
                     sign <= comp_sync;
-                if (f >= deint_start && !deint_done &&
-                    (comp_sync != sign || f == FRAME - 1)) begin
-                    deint_done <= 1'b1;
-                    code_valid <= 1'b1;
-                    if (comp_sync == sign || signed_code > 1023 || signed_code < -1023) begin
-                        over_range <= 1'b1;
-                        code       <= sign ? 11'sd1023 : -11'sd1023;
-                        result     <= sign ? 12'sd1023 : -12'sd1023;
-                    end else begin
-                        over_range <= 1'b0;
-                        code       <= signed_code[10:0];
-                        result     <= signed_code[11:0];
-                    end
-                end
 
                 if (f == FRAME - 1) begin
                     f <= '0;
@@ -281,6 +265,40 @@ module lanca_ctrl (
                         t          <= run ? 19'd0 : T_IDLE;
                         sel        <= run;
                     end
+                end
+            end
+        end
+    end
+
+    // DEINTEGRATION MEASUREMENT
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            deint_half <= '0;
+            deint_done <= 1'b0;
+            code       <= '0;
+            code_valid <= 1'b0;
+            over_range <= 1'b0;
+            result     <= '0;
+        end else if (run_frames) begin
+            if (tick && f == 12'd0) begin
+                deint_half <= '0;
+                deint_done <= 1'b0;
+                code_valid <= 1'b0;
+            end else if (deint_active) begin
+                if (comp_sync != sign || (tick && f == FRAME - 1)) begin
+                    deint_done <= 1'b1;
+                    code_valid <= 1'b1;
+                    if (comp_sync == sign || signed_code > 1023 || signed_code < -1023) begin
+                        over_range <= 1'b1;
+                        code       <= sign ? 11'sd1023 : -11'sd1023;
+                        result     <= sign ? 12'sd1023 : -12'sd1023;
+                    end else begin
+                        over_range <= 1'b0;
+                        code       <= signed_code[10:0];
+                        result     <= signed_code[11:0];
+                    end
+                end else begin
+                    deint_half <= deint_half + 12'd1;
                 end
             end
         end

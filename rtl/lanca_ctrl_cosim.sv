@@ -1,10 +1,15 @@
-// One input and one output vector around lanca_ctrl, for ngspice's d_cosim (first node is the MSB).
+// lanca_ctrl for ngspice's d_cosim: one input vector and two output vectors, first node the MSB.
 `timescale 1ns / 1ps
 
 module lanca_ctrl_cosim (
     input  logic [8:0]  din,
-    output logic [33:0] dout
+    output logic [16:0] dcode,    // d_cosim with Icarus stalls on an output port wider than 32 bits
+    output logic [16:0] dctl
 );
+    logic [33:0] dout;
+    assign dcode = dout[33:17];
+    assign dctl  = dout[16:0];
+
     lanca_ctrl u_ctrl (
         .clk        (din[8]),
         .rst_n      (din[7]),

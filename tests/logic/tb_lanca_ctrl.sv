@@ -8,7 +8,7 @@ module tb_lanca_ctrl;
     localparam real CINT    = 200e-12;
     localparam real IREF    = 0.5e-6;
     localparam real STEP_NS = 10.0;
-    localparam real COMP_DELAY_NS = 100.0;
+    localparam real COMP_DELAY_NS = 40.0;   // transistor comparator on the short-mode ramp
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
