@@ -4,8 +4,13 @@ SCH := $(wildcard $(CELLS:%=cells/%.sch))
 NETLISTS := $(SCH:cells/%.sch=build/netlist/%.spice)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
+SHELL := /bin/bash
 
-.PHONY: all netlist clean
+# Main job: the whole channel converts 0.25 uA at the typical corner and prints its code.
+.PHONY: main all netlist clean test
+main: all
+	signoff sim signoff/lanca.toml convert --corner tt
+
 all: netlist
 
 netlist: $(NETLISTS)
@@ -27,3 +32,16 @@ build/ctrl/lanca_ctrl_cosim.vvp: rtl/lanca_ctrl_cosim.sv $(RTL)
 .PHONY: ctrl
 ctrl: build/ctrl/lanca_ctrl_cosim.vvp
 all: ctrl
+
+# WHAT CI RUNS
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: all
+	python3 -m pytest -q tests
+	sh scripts/logic_bench.sh
+	@mkdir -p build
+	@set -o pipefail; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status

@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l12D lab=m}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l12B lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CHOLD model=cap_mim_m3_1 W=157 L=157 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l13c0 lab=vhold}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l13c1 lab=vss}
-T {Chold 50 pF: droop 2 mV/s is 100 fA} 440 640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l13c1 lab=we}
+T {Chold 50 pF to WE, so the loop holds E: droop 2 mV/s is 100 fA} 440 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MBYP L=0.15 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l14D lab=we}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l14G lab=byp}

@@ -22,7 +22,7 @@ module lanca_ctrl (
     output logic        amp_step,
     output logic        amp_hold,
     output logic        conv_step,
-    output logic        rng,
+    output logic        rng,          // follows range while in reset
     output logic        inten,
     output logic        rst_int,
     output logic        ref_pos,
@@ -36,7 +36,7 @@ module lanca_ctrl (
     localparam int T_HOLD_BIAS = 2816;     // 550 us
     localparam int T_SAMPLE    = 3584;     // 700 us
     localparam int T_RELEASE   = 4096;     // 800 us
-    localparam int T_CONVERT   = 9728;     // 1.9 ms
+    localparam int T_CONVERT   = 5632;     // 1.1 ms
     localparam int FRAME       = 2112;
     localparam int CONVERSIONS = 24;
     localparam int T_IDLE      = T_CONVERT + CONVERSIONS * FRAME;
@@ -70,6 +70,7 @@ module lanca_ctrl (
 
     logic        idle_phase;
     logic        tick;
+    logic        rng_q;
     logic [10:0] integrate_len;
     logic [11:0] deint_start;
 
@@ -141,7 +142,7 @@ module lanca_ctrl (
             f           <= '0;
             conversion  <= '0;
             sel         <= 1'b0;
-            rng         <= 1'b0;
+            rng_q       <= 1'b0;
             sign        <= 1'b0;
             frame_short <= 1'b0;
             run_frames  <= 1'b0;
@@ -154,7 +155,7 @@ module lanca_ctrl (
             cal_sum     <= '0;
             best_sum    <= 16'sh7fff;
         end else if (mode == M_RESET) begin
-            rng <= range;
+            rng_q <= range;
             case (entry)
                 E_CONVERT: begin
                     mode       <= M_CYCLE;
@@ -189,7 +190,7 @@ module lanca_ctrl (
             // cycle timer
             if (mode == M_CYCLE) begin
                 if (idle_phase) begin
-                    rng <= range;
+                    rng_q <= range;
                     if (t + IDLE_STEP >= T_CYCLE) begin
                         if (run) begin
                             t   <= '0;
@@ -308,6 +309,7 @@ module lanca_ctrl (
     logic in_reset;
     logic converting;
     assign in_reset   = (mode == M_RESET);
+    assign rng        = in_reset ? range : rng_q;
     assign converting = run_frames;
 
     always_comb begin

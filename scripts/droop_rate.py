@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Droop rate of the held setpoint, the slope of a line fitted to a wrdata record of vhold."""
+"""Droop rate of the held setpoint, the slope of a line fitted to a wrdata record of V(vhold) - V(WE)."""
 import argparse
 import os
 import sys

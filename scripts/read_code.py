@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""First conversion code from a wrdata table of code_valid and the eleven code bits (MSB first)."""
+"""First conversion code from a wrdata table of code_valid and the eleven code bits (MSB first).
+
+The table is either time/value pairs for every vector or, with wr_singlescale, one time column.
+"""
 import argparse
 import os
 import sys
@@ -14,9 +17,13 @@ def read_table(path):
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: unreadable table ({error})") from error
-    if data.shape[1] != 2 * (BITS + 1) or data.shape[0] < 2:
-        raise ValueError(f"{path}: expected time/value pairs for code_valid and {BITS} code bits")
-    return data[:, 0], data[:, 1], data[:, 3::2]
+    if data.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    if data.shape[1] == 2 * (BITS + 1):
+        return data[:, 0], data[:, 1], data[:, 3::2]
+    if data.shape[1] == BITS + 2:
+        return data[:, 0], data[:, 1], data[:, 2:]
+    raise ValueError(f"{path}: expected code_valid and {BITS} code bits, as pairs or on one time scale")
 
 
 def first_code(time, valid, bits, vdd, settle=20e-9):

@@ -46,6 +46,15 @@ def test_error_in_both_directions(tmp_path, capsys):
         assert f"code_error = {error}" in capsys.readouterr().out
 
 
+def test_single_time_scale(tmp_path, capsys):
+    time, valid, bits = record([-29], [10e-6])
+    path = tmp_path / "single.txt"
+    np.savetxt(path, np.column_stack([time, valid, bits]))
+    assert main([str(path), "--expect", "32", "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "code = -29" in out and "code_error = 61" in out
+
+
 def test_no_valid_fails(tmp_path):
     time, valid, bits = record([32], [10e-6])
     path = tmp_path / "never.txt"

@@ -140,13 +140,18 @@ module tb_lanca_ctrl;
         check(!track && byp, "sampled at 710 us, bypass closed");
         #(100_000);
         check(!byp, "released at 810 us");
-        check(!inten, "no integration before 1.9 ms");
+        check(!inten, "no integration before 1.1 ms");
         @(posedge inten);
-        check($realtime - step_start > 1.9e6 && $realtime - step_start < 1.91e6,
+        check($realtime - step_start > 1.1e6 && $realtime - step_start < 1.11e6,
               $sformatf("first integration %0.0f ns after the step", $realtime - step_start));
 
-        // idle entry, range taken, clock gated
+        // range preset while in reset
+        rst_n = 1'b0;
         range_in = 1'b1;
+        #(2 * CLK_NS);
+        check(rng, "range preset during reset");
+
+        // idle entry, range taken, clock gated
         start(2'd2);
         check(byp && !adc_en && !amp_step && !amp_hold && keep && bias_en, "idle controls");
         #(200_000);

@@ -1,0 +1,199 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation, a second reading
+added three cases, the first transistor cut was run at the three corners, and the revised plan
+was read again. Every finding below has its failing case, the fix we carry (or the reason there
+is none yet) and the run or test that shows it. "Open" means the fix is not built or its row is
+not met yet, and the row or part is then listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A rising step needs 20 nC to leave WE toward vss, and followers driven from the
+       auxiliary output can only source, so the cell is still 79 mV off at 500 us with 30 uA.
+     - fatal
+     - Switched 250 uA NMOS step sink on wdump and a 450 uA dump follower.
+     - ``settle`` steps both ways and prints both errors; ``cycle``.
+   * - 2
+     - At slow_cold a standard PMOS mirror puts its input node below WE, so M1 has no
+       drain-source voltage and Zin rises to about 30 kOhm.
+     - fatal
+     - LVT mirror and cascode, LVT auxiliary device, LVT NMOS input pair in the control amp.
+     - ``mirror`` prints the headroom of M1 and the mirror at every corner; ``conversion``.
+   * - 3
+     - A Miller follower at 40 nV/rtHz needs 7 to 10 nF of compensation, and the control amp
+       alone then gives 1.8 to 5.6 nA.
+     - fatal
+     - The cell is the dominant pole in every bias, with no Miller capacitor where the cell
+       loads it.
+     - ``ctrl_loop`` at 10 nF, 100 nF and open; ``noise``.
+   * - 4
+     - Release and bias-change charge drain through 210 us and 600 us time constants into the
+       first conversions, 17 to 21 counts of a short conversion.
+     - serious
+     - Sequence with the sink off at 250 us, hold bias at 550 us, sample at 700 us, release at
+       800 us, first conversion at 1.1 ms, and the hold capacitor returned to WE.
+     - ``cycle`` (first conversion after a step).
+   * - 5
+     - One minimum junction on vhold leaks more than the droop budget at fast_hot, and
+       ngspice's default gmin and abstol read as 10 to 40 mV/s.
+     - serious
+     - Chold 50 pF, Sb an LVT PMOS in its own well on the middle node, gmin and abstol of
+       1e-16 in the droop bench.
+     - ``droop`` with 8 mismatch samples; ``tests/test_droop_rate.py`` (50 pF with 100 fA
+       reads 2 mV/s).
+   * - 6
+     - Nothing drives vcm or the dump node, so a floating dump drives the mirror output to a rail.
+     - serious
+     - ``lanca_vcm``, a poly divider and a class-AB buffer, on in step, settle and convert.
+     - ``convert`` and ``cycle`` run it; ``startup``.
+   * - 7
+     - Convert and idle start 1 ms and 21 ms after reset, too long to replay in every
+       transistor bench.
+     - serious
+     - ``entry[1:0]`` strap sampled at reset release, with the preset levels in the operating
+       point.
+     - Logic bench reset cases; ``convert`` and ``power`` enter through the strap.
+   * - 8
+     - Kit inverters between the bridges and the switches flip every control.
+     - serious
+     - Non-inverting ``sky130_fd_sc_hd__buf_2`` on every control, active-high pins.
+     - ``conversion`` reads 32 counts with the real buffers.
+   * - 9
+     - WE is the auxiliary device's Vgs, so a bias change between phases moves it by 12 to
+       37 mV.
+     - serious
+     - The auxiliary current and the bias sink keep one value in every phase of a range.
+     - ``settle`` and ``cycle``.
+   * - 10
+     - The auxiliary device's 1/f noise alone gives about 590 pA with a standard device.
+     - serious
+     - LVT auxiliary device of 1000 um2, bias sink and pedestal with L of 15 um or more.
+     - ``noise`` includes every device's 1/f noise.
+   * - 11
+     - A 2080-count frame leaves no count for the sign decision or the comparator's delay, and
+       +1024 does not fit the code.
+     - minor
+     - 2112-count frame, deintegration of at most 1056 counts, signed subtraction, clamp at
+       1023 with over_range.
+     - Logic bench full-scale, over-range and near-zero cases.
+   * - 12
+     - A trim reset to 0 puts 32 nA of offset into every transistor bench.
+     - minor
+     - Trim resets to 6'b100000.
+     - Logic reset test; ``conversion``.
+   * - 13
+     - 80 to 140 flip-flops at 5.12 MHz draw more than the 10 uA budgeted in idle.
+     - minor
+     - 20 uA when active and the clock gated to clk/256 in idle.
+     - ``power``.
+   * - 14
+     - With the electrode open both loops see only pad capacitance and may ring.
+     - minor
+     - Both stability benches include the open electrode.
+     - ``ctrl_loop``, ``conveyor_loop``.
+   * - 15
+     - A range change during conversions steps the bias sink and spoils three or four
+       conversions.
+     - minor
+     - The range input is taken only in idle.
+     - Logic bench case "range ignored while converting".
+   * - 16
+     - The cycle bench runs about 1 ms of a 10.24 MHz clock and would take 12 to 30 minutes.
+     - minor
+     - The settle bench drives its controls without a clock, convert enters through the strap.
+     - CI run time in the README.
+   * - 17
+     - kT/C of a 20 pF hold capacitor gives 0.9 to 1.3 nA rms in the first conversions.
+     - minor
+     - Chold 50 pF, sampled 400 us before the first integration.
+     - ``cycle``; the model's records (open).
+   * - 18
+     - A hold loop crossing at 250 Hz supplies only half of a 0.25 uA cell current at the
+       first conversion, so a short code reads about 16.
+     - serious
+     - Hold crossing of 1.5 to 2.5 kHz at 100 nF with a 5 nV/rtHz control amp (open: the first
+       cut crosses at about 1.1 kHz), and the hold-loop transfer in the charge budget.
+     - ``cycle``; ``ctrl_loop`` prints the hold crossing.
+   * - 19
+     - One trim code found on the 0.5 uA range leaves 15 nA on the 2 uA range.
+     - serious
+     - Search on the 0.5 uA range and a stored, averaged correction on the 2 uA range (open).
+     - Offset bench on both ranges and logic cases (open).
+   * - 20
+     - Turning the step sink off at the bias change moves WE by about 6 mV just as the loop
+       slows.
+     - serious
+     - Sink off at 250 us under step bias, bias change at 550 us.
+     - ``cycle`` prints the WE move at the sink turn-off; logic bench times.
+   * - 21
+     - The first-cut control amp gives 330 nV/rtHz at 1 kHz and 4.0 nA through the window,
+       and is a current-mirror OTA rather than a two-stage class-AB amplifier.
+     - fatal
+     - Two-stage class-AB amplifier with a large LVT pair near 70 uA of tail in hold (open).
+     - ``noise`` prints the control amp's share; ``ctrl_loop``.
+   * - 22
+     - The noise bench stopped at every corner and printed no figure, and the mirror ended in
+       an ideal source.
+     - serious
+     - The bench loads the mirror with the integrator's input, and a tested script integrates
+       the spectrum with the window.
+     - ``noise`` at every corner; ``tests/test_noise_window.py``.
+   * - 23
+     - The mirror's transfer bends by 0.160% of full scale at fast_hot, where its units sit in
+       weak inversion and the input cascode is left with 18 mV.
+     - serious
+     - A cascode bias that follows the signal, or units out of weak inversion (open, two
+       attempts recorded in ``doc/failures``).
+     - ``mirror_linearity`` at every corner.
+   * - 24
+     - Conversion reads 4 counts high at fast_hot, with the dump node 218 mV below vcm.
+     - serious
+     - Dump within a few millivolts of vcm (open).
+     - ``conversion`` at every corner.
+   * - 25
+     - Nothing converts on the 2 uA range, and the range control was low in the operating
+       point.
+     - serious
+     - The range is now preset in the operating point; a row converting 1.5 uA on the 2 uA
+       range is still to come (open).
+     - Logic bench case "range preset during reset".
+   * - 26
+     - The whole channel costs 40 to 50 time points a clock period, so the cycle bench would
+       take over two hours.
+     - serious
+     - First conversion at 1.1 ms, points per period counted and reduced (see the CPU note in
+       ``doc/failures``).
+     - Run time of ``cycle`` in the README.
+   * - 27
+     - With Chold to ground WE steps 0.25 to 0.45 mV at release and 25 to 45 pC reach the
+       first conversions.
+     - serious
+     - Chold returns to WE, so the loop holds E and a WE move carries RE with it.
+     - ``cycle``; ``ctrl_loop`` with the Chold path in hold; ``droop`` measured against WE.
+   * - 28
+     - Charge terms were decayed with the wrong time constants, and three of them alone gave
+       1.8 counts.
+     - serious
+     - Terms recomputed for each phase, hold crossing of 1.5 kHz or more (open with the control
+       amp).
+     - ``cycle``.
+   * - 29
+     - The auxiliary device cannot reach 8 nV/rtHz at 6 uA.
+     - minor
+     - Run it at 10 uA or more (open); with the hold on WE only the stray fraction reaches the cell.
+     - ``noise`` with the conveyor's share.
+   * - 30
+     - The convert bench's operating point converged only through ngspice's transient
+       fallback.
+     - minor
+     - Every control has its preset level and the held node its value in the deck.
+     - ``convert`` log.
