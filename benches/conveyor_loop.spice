@@ -1,5 +1,9 @@
 * LANCA conveyor loop: regulated-cascode loop gain by double current injection
 
+* At slow_cold the operating point needs more than the default 100 iterations in its last gmin
+* step, and without a DC solution every measure fails.
+.options itl1=1000
+
 * SUPPLY
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}

@@ -1,0 +1,24 @@
+# Cycle bench: CPU time of the whole channel
+
+The cycle bench runs the whole channel with its controller from a 200 mV step to the end of the first short conversion, 1.14 ms of a 10.24 MHz clock (11,670 periods). With the bench clock of the convert bench, a PULSE source with 2 ns edges, this would have taken well over an hour at tt. The time step is set by the clock edges, not by `.tran`: each PULSE source sets four breakpoints a period, ngspice restarts the step at a tenth of the last one after each, and the step can at most double. We counted the accepted points per clock period in the run logs (`No. of Data Rows`) before each change.
+
+All runs below are hand runs at tt with signoff's start-up file, one thread, the whole channel as in `spice/lanca_channel.spice`.
+
+| Attempt | Run | Points a period | CPU |
+|---|---|---|---|
+| Convert state as landed (sparse solver, step capped at 5 ns by `.tran 5n`) | convert, 10 us | 50 | 44.8 s |
+| KLU | convert, 10 us | 50 | 36.9 s |
+| KLU, step capped at 50 ns | convert, 10 us | 40 | 35.3 s |
+| KLU, 50 ns, `method=gear` | convert, 10 us | 52 | 58.6 s |
+| KLU, 50 ns, `bypass=1` | convert, 10 us | 44 | 38.6 s |
+| KLU, 50 ns, PULSE clock | cycle, first 20 us after the step | 40 | 85 s |
+| KLU, 50 ns, tanh-shaped clock with 2 ns edges | cycle, first 20 us | 12.6 | 53 s |
+| as above, step capped at 10 ns or 20 ns | cycle, first 20 us | 20 and 17 | 56 s and 62 s |
+| KLU, 50 ns, PULSE clock | cycle, whole 1.14 ms | 39 | 3580 s |
+| KLU, 50 ns, tanh-shaped clock | cycle, whole 1.14 ms | 14.6 | 2704 s |
+
+Gear integration and device bypass both cost more points than they saved. The tanh-shaped clock has the same 2 ns edges (10 to 90%) and no breakpoints, so the step follows the circuit's own truncation error. In the convert state it saves nothing, because the integrator and comparator then need the points anyway, so the convert bench keeps its PULSE clock.
+
+The first tanh run stopped after 3.3 us with "time reversal in Icarus Shim VPI". d_cosim cannot take back a time step that ngspice rejects after the controller has seen an input, and with larger steps ngspice rejects steps at the clock edges. Each adc_bridge crossing now reaches the controller 5 ns after it happens, in the quiet part after the edge, and no run since has reversed. The 5 ns is 0.026 of a count in the comparator's path and moves no code (convert at tt still reads 34).
+
+Both whole runs read the same first code (33), the same WE move at the sink turn-off (0.917 mV) and the same E at the sample (-0.44322 V), so the clock's shape does not reach the figures. The whole cycle bench now takes 45 minutes at tt: 170,365 accepted and 109,083 rejected time points, with 2.0 million Newton iterations, so one point costs about 16 ms. This is over the 30 minutes we aimed at. The remaining lever is the device count (the trim array and the conveyor hold 265 of the channel's 600 transistors), which changes blocks that are otherwise finished, so the bench keeps `minutes = 60`. No tolerance was changed in any of these runs.
