@@ -170,8 +170,9 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
      - The whole channel costs 40 to 50 time points a clock period, so the cycle bench would
        take over two hours.
      - serious
-     - First conversion at 1.1 ms, points per period counted and reduced (see the CPU note in
-       ``doc/failures``).
+     - First conversion at 1.1 ms, KLU, and a bench clock with tanh-shaped 2 ns edges, which
+       takes 15 points a period instead of 40 (``doc/failures/cycle-bench-cpu.md``). The bench
+       still needs 45 minutes, over the 30 aimed at.
      - Run time of ``cycle`` in the README.
    * - 27
      - With Chold to ground WE steps 0.25 to 0.45 mV at release and 25 to 45 pC reach the
@@ -197,3 +198,29 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
      - minor
      - Every control has its preset level and the held node its value in the deck.
      - ``convert`` log.
+
+Findings of our own benches, not in the plan's review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - In sink off the control amp is at step bias while WE sits on the 1 uA dump follower,
+       whose impedance rises inductively to 10 kOhm, so the loop crosses near 1 MHz with
+       31 degrees of margin.
+     - serious
+     - Dump follower at five times the bias sink, constant in every phase
+       (``doc/failures/ctrl-loop-sink-off-margin.md``).
+     - ``ctrl_loop`` prints the margin of every phase of the cycle.
+   * - P2
+     - The conveyor loop bench's operating point failed at slow_cold, so its row printed no
+       figure there.
+     - minor
+     - More iterations for the operating point in the deck.
+     - ``conveyor_loop`` at slow_cold.
