@@ -35,6 +35,10 @@ rv2 v2src v2 1k
 iiref 0 iref 0.5u
 riref iref 0 10g
 
+* The operating point finds no DC solution on its own (gmin and source stepping fail), so the held
+* node is given its tracked value.
+.ic v(xchan.vhold)=0.65
+
 * KLU is a fifth faster than the sparse solver here. The step is capped at half a clock period.
 .options klu
 .tran 5n 1.14m 0 50n

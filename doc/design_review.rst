@@ -196,8 +196,9 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
      - The convert bench's operating point converged only through ngspice's transient
        fallback.
      - minor
-     - Every control has its preset level and the held node its value in the deck.
-     - ``convert`` log.
+     - Every control has its preset level and the held node its value in the deck, the cycle
+       bench's included.
+     - ``convert`` and ``cycle`` logs.
 
 Findings of our own benches, not in the plan's review:
 

@@ -36,9 +36,32 @@ A conversion frame is 2112 counts of the 5.12 MHz clock: 16 counts of integrator
 
 ## Results
 
-Figures from `signoff run signoff/lanca.toml` in CI (see "Continuous integration" below). Every figure comes from the schematic netlists (xschem, with estimated wire loads); no block is drawn or extracted yet. Rows that are not met are listed in `signoff/pending` with their best figure.
+Figures from the CI run of `signoff run signoff/lanca.toml` on a clean clone on 22 December 2026 (verdict SIGNOFF OPEN). Every transistor figure comes from the schematic netlists (xschem, with estimated wire loads); no block is drawn or extracted yet. Rows that are not met are listed in `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| noise_hold (.noise estimate of the hold state) | 400 pA | 6800 pA | fast_hot | noise | missed, control amplifier (6453 pA of 6457 at tt) |
+| settling | 1 mV at 500 us | 0.182 mV | fast_hot | settle | met |
+| droop | 2 mV/s | 0.054 mV/s | fast_hot, 8 samples | droop | met |
+| mirror_linearity | 0.1% | 0.160% | fast_hot | mirror | missed |
+| offset_residual | 1.5 nA | | | offset (model) | not built |
+| dynamic_range | 60 dB | | | dynrange (model) | not built |
+| power | 130 uW | 94.1 uW | tt | power | met |
+| conversion | 2 counts | 4 counts (code 36) | fast_hot | convert | missed (tt and slow_cold 2) |
+| cycle | 2 counts | 2 counts (code 34) | tt | cycle | met |
+| model_agreement | 2 counts | | | convert (model) | not built |
+| control_amp_stability | 45 deg | 55.6 deg | fast_hot, 10 nF, sink off | ctrl_loop | met |
+| conveyor_stability | 45 deg | 56.4 deg | fast_hot | conveyor_loop | met |
+| keeper_stability | 45 deg | 95.2 deg | slow_cold | keeper_loop | met |
+| integrator_stability | 45 deg | 60.7 deg | fast_hot | integrator_loop | met |
+| bias_startup | 100 us | 10.1 us | slow_cold, 1 ms ramp | startup | met |
+| logic_bench, logic_reset | 0 | 0 | | logic (Icarus, RTL) | met |
+| flow_routing | 0 | 0 | | flow (routed netlist) | met |
+| flow_setup, flow_hold | 0 ns | 28.99 ns, 0.209 ns | slow, fast | flow (routed netlist) | met |
+
+The cycle bench also prints the move of WE when the step sink turns off (0.46 mV) and E at the sample (-0.44334 V) and just before the first conversion (-0.44329 V). The power bench gives 361.8 uA in step and 35.3 uA in idle, of which the synthesised controller (simulated at transistor level) takes 7.4 uW of the average.
+
+In that run the cycle bench's operating point still converged only through ngspice's transient fallback. The deck has since been given the held node's tracked value, and a whole hand run of it at tt (signoff's start-up file, 3149 s) converged directly and read the same code, 34, and the same WE move, 0.46 mV.
 
 ## Tools
 
@@ -54,7 +77,7 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 
 ## Continuous integration
 
-`.ci/run` installs what the project uses and calls `make test`. CI_TIME_LINE
+`.ci/run` installs what the project uses and calls `make test`. The run of 22 December 2026 on 8 cores took 2626 s (44 minutes). The cycle bench sets that time alone: it needs about 43 minutes at tt, over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 7 minutes and up to 6 GB, most of it in the controller's transistor netlist.
 
 ## Layout of the repository
 

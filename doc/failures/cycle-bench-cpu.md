@@ -24,3 +24,5 @@ The first tanh run stopped after 3.3 us with "time reversal in Icarus Shim VPI".
 That was not enough. The same deck under signoff, which differs from the hand run only in how the clock's expression is written, reversed twice, at 250.23 us and at 1103.5 us, both where the controller changes an output (the sink turn-off and the start of the first integration). d_cosim hands an output over directly only while the step that carried its input ends less than its output delay (1 ns by default) after that input. Otherwise it cuts back a step that ngspice has already accepted, and the retried step can move the input's crossing earlier than the time Icarus has reached. The controller model's output delay is now 10 ns, which is still a tenth of a clock period and moves the start and end of each integration and deintegration alike.
 
 Both whole runs read the same first code (33), the same WE move at the sink turn-off (0.917 mV) and the same E at the sample (-0.44322 V), so the clock's shape does not reach the figures. The whole cycle bench now takes 45 minutes at tt: 170,365 accepted and 109,083 rejected time points, with 2.0 million Newton iterations, so one point costs about 16 ms. This is over the 30 minutes we aimed at. The remaining lever is the device count (the trim array and the conveyor hold 265 of the channel's 600 transistors), which changes blocks that are otherwise finished, so the bench keeps `minutes = 60`. No tolerance was changed in any of these runs.
+
+The power bench showed that an entry at a step finds no DC operating point (gmin and source stepping fail) and falls back to a transient one, which signoff notes. The cycle bench therefore sets the held node to its tracked value with `.ic`. A whole hand run of that deck at tt took 3149 s and read code 34, as the run without it did.
