@@ -11,7 +11,7 @@ LANCA whole channel through a 200 mV step, settling, hold, release and the first
 * BENCH CLOCK
 * 10.24 MHz with 2 ns edges (10 to 90%) shaped by tanh rather than by straight ramps. A PULSE
 * source sets four breakpoints a period, and each one restarts the time step from a tenth of the
-* last, which costs 40 points a period. This clock takes about 15 and halves the run.
+* last, which costs 40 points a period. This clock takes about 15, and the whole run a quarter less time.
 bclk clksrc 0 v = {vdd / 2} * (1 + tanh(17 * sin(2 * pi * 10.24e6 * (time - 10n))))
 rclk clksrc clkpad 50
 
