@@ -45,3 +45,15 @@ test: all
 	done; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at the corner crossings; the table is in doc/crossings.md.
+CROSSING_BENCHES := settle ctrl_loop keeper_loop conveyor_loop integrator_loop mirror startup droop noise convert
+CROSSING_CORNERS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    echo "$$bench $$corner"; done; done | \
+	xargs -P 4 -n 2 sh -c 'signoff sim tests/cases/crossings.toml $$0 --corner $$1 > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 failed"'
+	@grep -h "^row " build/crossings/*.log

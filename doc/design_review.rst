@@ -126,8 +126,11 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
    * - 19
      - One trim code found on the 0.5 uA range leaves 15 nA on the 2 uA range.
      - serious
-     - Search on the 0.5 uA range and a stored, averaged correction on the 2 uA range (open).
-     - Offset bench on both ranges and logic cases (open).
+     - The search runs on the 0.5 uA range. The controller then averages 64 zero-input
+       conversions on the 2 uA range and subtracts their mean, kept in quarter counts, from
+       every code of that range.
+     - Logic bench cases on both ranges and searches ending at either end of the trim; fault
+       ``ctrl_wide_offset_sign``. The offset bench with the model is still to come (open).
    * - 20
      - Turning the step sink off at the bias change moves WE by about 6 mV just as the loop
        slows.

@@ -49,6 +49,8 @@ module lanca_ctrl (
     localparam int DEINT_MAX   = 1056;
     localparam int DELAY_HALF  = 3;        // comparator delay and synchroniser, in half counts
     localparam int CAL_AVERAGE = 16;
+    localparam int WIDE_SETTLE = 4;        // frames dropped after the range change
+    localparam int WIDE_AVERAGE = 64;      // zero-input conversions averaged on the 2 uA range
 
     localparam logic [1:0] M_RESET = 2'd0, M_CAL = 2'd1, M_CYCLE = 2'd2;
     localparam logic [1:0] E_START = 2'd0, E_CONVERT = 2'd1, E_IDLE = 2'd2, E_STEP = 2'd3;
@@ -112,6 +114,15 @@ module lanca_ctrl (
     logic signed [11:0] result;
     logic signed [11:0] result_now;
 
+    // 2 UA RANGE CORRECTION
+    // The mean zero-input code of that range is kept in quarter counts of a full conversion,
+    // which are also 1/64 counts of a short one.
+    logic               cal_wide;
+    logic [6:0]         wide_count;
+    logic signed [18:0] wide_sum;
+    logic signed [18:0] wide_sum_now;
+    logic signed [13:0] wide_offset;
+
     function automatic logic signed [15:0] magnitude(input logic signed [15:0] value);
         return value < 0 ? -value : value;
     endfunction
@@ -129,9 +140,21 @@ module lanca_ctrl (
     assign count_corrected = half_corrected >>> 1;
     assign signed_code     = sign ? count_corrected : -count_corrected;
 
+    logic               correct_wide;
+    logic [2:0]         wide_shift;
+    logic signed [19:0] wide_scaled;
+    logic signed [19:0] wide_rounded;
+    logic signed [12:0] final_code;
+    assign correct_wide = (mode == M_CYCLE) && rng_q;
+    assign wide_shift   = frame_short ? 3'd6 : 3'd2;
+    assign wide_scaled  = (20'(signed_code) <<< wide_shift) - 20'(wide_offset);
+    assign wide_rounded = (wide_scaled + (20'sd1 <<< (wide_shift - 3'd1))) >>> wide_shift;
+    assign final_code   = correct_wide ? wide_rounded[12:0] : signed_code;
+
     // a frame that ends without a flip reads full scale in the same tick that stores it
     assign result_now = deint_done ? result : (sign ? 12'sd1023 : -12'sd1023);
     assign sum_now    = cal_sum + result_now;
+    assign wide_sum_now = wide_sum + 19'(result_now);
     assign kept    = (sum_now > 0) ? trim & ~(6'b1 << (3'd5 - cal_step[2:0])) : trim;
 
     // SEQUENCER
@@ -154,6 +177,10 @@ module lanca_ctrl (
             cal_count   <= '0;
             cal_sum     <= '0;
             best_sum    <= 16'sh7fff;
+            cal_wide    <= 1'b0;
+            wide_count  <= '0;
+            wide_sum    <= '0;
+            wide_offset <= '0;
         end else if (mode == M_RESET) begin
             rng_q <= range;
             case (entry)
@@ -177,6 +204,9 @@ module lanca_ctrl (
                         mode       <= M_CAL;
                         trim       <= 6'b100000;
                         cal_step   <= '0;
+                        cal_wide   <= 1'b0;
+                        wide_count <= '0;
+                        wide_sum   <= '0;
                         run_frames <= 1'b1;
                         f          <= '0;
                     end else begin
@@ -229,8 +259,23 @@ module lanca_ctrl (
                 end
             end
 
-            // trim search, one decision per CAL_AVERAGE frames
-            if (mode == M_CAL && f == FRAME - 1) begin
+            // 2 uA range average, after the trim search
+            if (mode == M_CAL && cal_wide && f == FRAME - 1) begin
+                wide_count <= wide_count + 7'd1;
+                if (wide_count >= WIDE_SETTLE)
+                    wide_sum <= wide_sum_now;
+                if (wide_count == WIDE_SETTLE + WIDE_AVERAGE - 1) begin
+                    wide_offset <= 14'((wide_sum_now + 19'sd8) >>> 4);
+                    cal_done    <= 1'b1;
+                    run_frames  <= 1'b0;
+                    mode        <= M_CYCLE;
+                    t           <= run ? 19'd0 : T_IDLE;
+                    sel         <= run;
+                end
+            end
+
+            // trim search on the 0.5 uA range, one decision per CAL_AVERAGE frames
+            if (mode == M_CAL && !cal_wide && f == FRAME - 1) begin
                 if (cal_count != CAL_AVERAGE - 1) begin
                     cal_count <= cal_count + 5'd1;
                     cal_sum   <= sum_now;
@@ -260,11 +305,7 @@ module lanca_ctrl (
                         cal_step <= 4'd8;
                     end else begin
                         trim       <= (magnitude(sum_now) < magnitude(best_sum)) ? trim : best_trim;
-                        cal_done   <= 1'b1;
-                        run_frames <= 1'b0;
-                        mode       <= M_CYCLE;
-                        t          <= run ? 19'd0 : T_IDLE;
-                        sel        <= run;
+                        cal_wide   <= 1'b1;
                     end
                 end
             end
@@ -289,14 +330,14 @@ module lanca_ctrl (
                 if (comp_sync != sign || (tick && f == FRAME - 1)) begin
                     deint_done <= 1'b1;
                     code_valid <= 1'b1;
-                    if (comp_sync == sign || signed_code > 1023 || signed_code < -1023) begin
+                    if (comp_sync == sign || final_code > 1023 || final_code < -1023) begin
                         over_range <= 1'b1;
-                        code       <= sign ? 11'sd1023 : -11'sd1023;
-                        result     <= sign ? 12'sd1023 : -12'sd1023;
+                        code       <= (comp_sync == sign ? sign : !final_code[12]) ? 11'sd1023 : -11'sd1023;
+                        result     <= (comp_sync == sign ? sign : !final_code[12]) ? 12'sd1023 : -12'sd1023;
                     end else begin
                         over_range <= 1'b0;
-                        code       <= signed_code[10:0];
-                        result     <= signed_code[11:0];
+                        code       <= final_code[10:0];
+                        result     <= final_code[11:0];
                     end
                 end else begin
                     deint_half <= deint_half + 12'd1;
@@ -309,7 +350,7 @@ module lanca_ctrl (
     logic in_reset;
     logic converting;
     assign in_reset   = (mode == M_RESET);
-    assign rng        = in_reset ? range : rng_q;
+    assign rng        = in_reset ? range : (mode == M_CAL) ? cal_wide : rng_q;
     assign converting = run_frames;
 
     always_comb begin

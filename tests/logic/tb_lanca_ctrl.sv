@@ -34,14 +34,16 @@ module tb_lanca_ctrl;
 
     // BEHAVIOURAL CONVERTER
     // Positive input current is drawn from the summing node, so the integrator output rises.
+    // i_offset sits at the conveyor input with the trim, i_adc_offset behind the 4:1 mirror.
     real i_cell = 0.0;
     real i_offset = 0.0;
+    real i_adc_offset = 0.0;
     real v_int = 0.0;
     real i_total;
 
     always begin
         #(STEP_NS);
-        i_total = i_cell + i_offset + (real'(trim) - 32.0) * 1e-9;
+        i_total = (i_cell + i_offset + (real'(trim) - 32.0) * 1e-9) / (rng ? 4.0 : 1.0) + i_adc_offset;
         if (rst_int) v_int = 0.0;
         else begin
             if (inten)   v_int = v_int + i_total * STEP_NS * 1e-9 / CINT;
@@ -158,15 +160,61 @@ module tb_lanca_ctrl;
         check(rng, "range taken in idle");
         check(dut.gclk === 1'b0 || dut.gclk === 1'b1, "gated clock known");
 
-        // trim search with the electrode open and an offset of 10.3 nA
+        // trim search with the electrode open and an offset of 10.3 nA, then the 0.5 uA range
         range_in = 1'b0;
         i_cell = 0.0;
         i_offset = -10.3e-9;
         cal = 1'b1;
+        run = 1'b1;
         short_conv = 1'b0;
         start(2'd0);
-        wait (cal_done);
+        @(posedge rng);
         check(trim == 6'd42, $sformatf("trim search found %0d, expected 42", trim));
+        check(!cal_done, "2 uA range averaged after the search");
+        wait (cal_done);
+        #1;
+        check(!rng, "0.5 uA range after calibration");
+        expect_code(0.0, 0, 1, "0.5 uA range zero after calibration");
+        expect_code(0.25e-6, 512, 1, "0.5 uA range 0.25 uA after calibration");
+
+        // both ranges, with offsets ahead of and behind the mirror
+        // The search runs on the 0.5 uA range and leaves 3.25 nA at the converter on the 2 uA
+        // range (6.7 counts of a full conversion), which the stored mean removes.
+        range_in = 1'b1;
+        i_cell = 0.0;
+        i_offset = -6.2e-9;
+        i_adc_offset = 4.3e-9;
+        start(2'd0);
+        check(!rng, "search on the 0.5 uA range");
+        @(posedge rng);
+        check(trim == 6'd34, $sformatf("trim search on the 0.5 uA range found %0d, expected 34", trim));
+        wait (cal_done);
+        #1;
+        check(rng, "2 uA range after calibration");
+        check(dut.wide_offset >= 14'sd24 && dut.wide_offset <= 14'sd30,
+              $sformatf("stored 2 uA offset %0d quarter counts, expected 27", dut.wide_offset));
+        expect_code(0.0, 0, 1, "2 uA range zero after calibration");
+        expect_code(1.5e-6, 768, 1, "2 uA range 1.5 uA");
+        expect_code(-1.0e-6, -512, 1, "2 uA range -1 uA");
+        expect_code(2.2e-6, 1023, 0, "2 uA range over range");
+        check(over_range, "over_range on the 2 uA range");
+        short_conv = 1'b1;
+        expect_code(1.5e-6, 48, 1, "2 uA range short 1.5 uA");
+        expect_code(0.0, 0, 1, "2 uA range short zero");
+        short_conv = 1'b0;
+
+        // searches that end at either end of the trim
+        run = 1'b0;
+        range_in = 1'b0;
+        i_adc_offset = 0.0;
+        i_offset = -40e-9;
+        start(2'd0);
+        wait (cal_done);
+        check(trim == 6'd63, $sformatf("search beyond the top end found %0d, expected 63", trim));
+        i_offset = 40e-9;
+        start(2'd0);
+        wait (cal_done);
+        check(trim == 6'd0, $sformatf("search beyond the bottom end found %0d, expected 0", trim));
 
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("failures = %0d", failures);
@@ -174,7 +222,7 @@ module tb_lanca_ctrl;
     end
 
     initial begin
-        #(200_000_000);
+        #(1_000_000_000);
         $display("FAIL: time-out");
         $display("failures = %0d", failures + 1);
         $finish;

@@ -34,6 +34,10 @@ The analog blocks are xschem leaf cells in `cells/`, with SPICE above them in `s
 
 A conversion frame is 2112 counts of the 5.12 MHz clock: 16 counts of integrator reset, 1024 counts of integration (64 in the short mode), 16 counts for the sign decision and at most 1056 counts of deintegration. The code is 11-bit two's complement with full scale at Iref, clamped at ±1023 with `over_range`.
 
+## Start-up calibration
+
+With `cal` set at reset and the electrode open, the controller calibrates both ranges before the cycle starts. The trim search runs on the 0.5 uA range: six binary decisions and a comparison with the two neighbouring codes, each averaging 16 full conversions. The code found stays in place on both ranges, because the 4:1 mirror multiplies every offset behind it by four on the 2 uA range and no single code can null both. The controller then switches to the 2 uA range, drops four conversions, averages the next 64, and keeps the mean in quarter counts. That mean is subtracted from every code of the 2 uA range before the clamp (scaled by 1/16 in the short mode). The whole calibration takes 212 frames, about 87 ms.
+
 ## Results
 
 Figures from the CI run of `signoff run signoff/lanca.toml` on a clean clone on 22 December 2026 (verdict SIGNOFF OPEN). Every transistor figure comes from the schematic netlists (xschem, with estimated wire loads); no block is drawn or extracted yet. Rows that are not met are listed in `signoff/pending` with their best figure.
