@@ -23,6 +23,32 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 clean:
 	rm -rf build
 
+# DRAWN CELLS
+# Magic runs each cell's script from the project's root. A script that stops early writes no GDS,
+# and the rule fails.
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "$< wrote no GDS; see build/layout/$*.log"; exit 1; }
+
+.PHONY: layout
+layout: $(LAYOUTS)
+all: layout
+
+# Pictures for the documents, committed, remade by hand after a layout changes.
+PYTHON_EXE ?= python3
+PICTURES := $(LAYOUTS:build/layout/%.gds=doc/img/%.png)
+
+doc/img/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+.PHONY: pictures
+pictures: $(PICTURES)
+
 # CONTROLLER FOR CO-SIMULATION
 RTL := rtl/lanca_ctrl.sv
 build/ctrl/lanca_ctrl_cosim.vvp: rtl/lanca_ctrl_cosim.sv $(RTL)

@@ -95,15 +95,3 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l14G lab=byp}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l14S lab=wdump}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l14B lab=vss}
 T {bypass: W 80 for 450 uA of step current at WE up to 0.55 V} 840 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 600 0 0 {name=Cwire_vhold m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l15p lab=vhold}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l15m lab=vss}
-T {wire load (estimate)} 1240 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 600 0 0 {name=Cwire_m m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 570 0 0 {name=l16p lab=m}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=l16m lab=vss}
-T {wire load (estimate)} 1640 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 600 0 0 {name=Cwire_we m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 570 0 0 {name=l17p lab=we}
-C {devices/lab_pin.sym} 2000 630 0 0 {name=l17m lab=vss}
-T {wire load (estimate)} 2040 640 0 0 0.2 0.2 {}

@@ -111,7 +111,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CK model=cap_mim_m3_1 W=22 L=2
 C {devices/lab_pin.sym} 0 870 0 0 {name=l18c0 lab=out}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l18c1 lab=vss}
 T {1 pF: output pole} 40 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 900 0 0 {name=Cwire_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 870 0 0 {name=l19p lab=out}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l19m lab=vss}
-T {wire load (estimate)} 440 940 0 0 0.2 0.2 {}
