@@ -38,8 +38,8 @@ rst2 lo st2 1k
 vre2 re2 0 0.65
 rs2 re2 x2 100
 cdl2 x2 we2 {cdl}
-* bypass switch: kit nfet until the hold path netlist exists
-xbyp2 we2 hi wd2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=24 ps=36
+* bypass switch, sized as the hold path's own
+xbyp2 we2 hi wd2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xconv2 vdd 0 we2 wd2 mo2 st2 en2 rg2 ibc2 lanca_conveyor
 xmir2 vdd 0 mo2 vcm2 rg2 en2 ibm2 lanca_mirror
 vvcm2 vcm2 0 0.85
@@ -76,8 +76,8 @@ rst4 lo st4 1k
 vre4 re4 0 0.65
 rs4 re4 x4 100
 cdl4 x4 we4 {cdl}
-* bypass switch: kit nfet until the hold path netlist exists
-xbyp4 we4 hi wd4 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=24 ps=36
+* bypass switch, sized as the hold path's own
+xbyp4 we4 hi wd4 0 sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xconv4 vdd 0 we4 wd4 mo4 st4 en4 rg4 ibc4 lanca_conveyor
 xmir4 vdd 0 mo4 vcm4 rg4 en4 ibm4 lanca_mirror
 vvcm4 vcm4 0 0.85
@@ -96,8 +96,8 @@ rst5 hi st5 1k
 vre5 re5 0 0.65
 rs5 re5 x5 100
 cdl5 x5 we5 {cdl}
-* bypass switch: kit nfet until the hold path netlist exists
-xbyp5 we5 hi wd5 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=24 ps=36
+* bypass switch, sized as the hold path's own
+xbyp5 we5 hi wd5 0 sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xconv5 vdd 0 we5 wd5 mo5 st5 en5 rg5 ibc5 lanca_conveyor
 xmir5 vdd 0 mo5 vcm5 rg5 en5 ibm5 lanca_mirror
 vvcm5 vcm5 0 0.85

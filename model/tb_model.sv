@@ -1,0 +1,145 @@
+// Model benches of the LANCA channel: convert, offset, dynrange and records.
+`timescale 1ns / 1ps
+
+module tb_model;
+
+    localparam real CLK_NS = 97.65625;     // 10.24 MHz bench clock
+    localparam real LSB_LONG = 0.5e-6 / 1024.0;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic [1:0] entry = 2'd1;
+    logic run = 1'b0, cal = 1'b0, short_conv = 1'b1, range_in = 1'b0;
+    logic electrode_on = 1'b1;
+    real v_source_1 = 0.65, v_source_2 = 0.85;
+    real i_redox = 0.0;
+
+    logic [10:0] code;
+    logic code_valid, over_range, cal_done;
+    logic [5:0] trim;
+
+    lanca_model u_model (
+        .clk(clk), .rst_n(rst_n), .entry(entry), .run(run), .cal(cal), .short_conv(short_conv),
+        .range(range_in), .electrode_on(electrode_on), .v_source_1(v_source_1),
+        .v_source_2(v_source_2), .i_redox(i_redox), .code(code), .code_valid(code_valid),
+        .over_range(over_range), .trim(trim), .cal_done(cal_done)
+    );
+
+    always #(CLK_NS / 2) clk = ~clk;
+
+    string params;
+    reg [8*16-1:0] bench;
+    real current;
+    integer value;
+
+    task automatic release_reset();
+        #(3 * CLK_NS);
+        @(negedge clk) rst_n = 1'b1;
+    endtask
+
+    task automatic next_code(output integer result);
+        @(posedge code_valid);
+        #1;
+        result = $signed(code);
+    endtask
+
+    // REDOX PULSES
+    // After each step the redox branch gives i = (a Q_T / t0) exp(-t / t0), alternating in sign
+    // with the step direction.
+    real redox_peak = 0.0, redox_t0 = 2.5e-3, step_time = 0.0;
+    real redox_sign = 1.0;
+    always @(u_model.sel) begin
+        step_time = $realtime;
+        redox_sign = u_model.sel ? 1.0 : -1.0;
+    end
+    always #(1000.0) if (bench == "records")
+        i_redox = redox_sign * redox_peak * $exp(-($realtime - step_time) * 1e-9 / redox_t0);
+
+    localparam int PULSES = 10;
+    integer pulse, sample;
+
+    initial begin
+        if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params file");
+        if (!$value$plusargs("bench=%s", bench)) $fatal(1, "no +bench");
+        u_model.load(params);
+        #1 rst_n = 1'b0;
+
+        case (bench)
+            // one short conversion from the settled hold state, as the transistor bench does
+            "convert": begin
+                if (!$value$plusargs("current=%f", current)) current = 0.25e-6;
+                if (!$value$plusargs("range=%d", value)) value = 0;
+                range_in = value[0];
+                entry = 2'd1;
+                short_conv = 1'b1;
+                i_redox = current;
+                #(2 * CLK_NS);
+                u_model.preset_hold(v_source_1);
+                release_reset();
+                next_code(value);
+                $display("model_code = %0d", value);
+            end
+
+            // start-up calibration with the electrode open, then the residual on each range
+            "offset": begin
+                electrode_on = 1'b0;
+                entry = 2'd0;
+                cal = 1'b1;
+                short_conv = 1'b0;
+                #(2 * CLK_NS);
+                $display("pretrim_narrow_na = %0.4f", u_model.input_offset(1'b0, 1'b0) * 1e9);
+                $display("pretrim_wide_na = %0.4f", u_model.input_offset(1'b1, 1'b0) * 1e9);
+                release_reset();
+                wait (cal_done);
+                #1;
+                $display("trim = %0d", trim);
+                $display("wide_offset_quarters = %0d", u_model.u_ctrl.wide_offset);
+                $display("residual_narrow_na = %0.4f", u_model.input_offset(1'b0, 1'b0) * 1e9);
+                $display("residual_wide_na = %0.4f", u_model.input_offset(1'b1, 1'b1) * 1e9);
+            end
+
+            // full conversions of a steady input on the 0.5 uA range, spread of the codes
+            "dynrange": begin
+                if (!$value$plusargs("current=%f", current)) current = 0.25e-6;
+                entry = 2'd1;
+                short_conv = 1'b0;
+                i_redox = current;
+                // four starts of 24 conversions each, since the cycle idles after 24
+                for (int start = 0; start < 4; start++) begin
+                    rst_n = 1'b0;
+                    #(2 * CLK_NS);
+                    u_model.preset_hold(v_source_1);
+                    release_reset();
+                    for (int n = 0; n < 24; n++) begin
+                        next_code(value);
+                        $display("code %0d", value);
+                    end
+                end
+            end
+
+            // 1 s of pulses with the cycle running
+            "records": begin
+                if (!$value$plusargs("peak=%f", redox_peak)) redox_peak = 0.4e-6;
+                entry = 2'd0;
+                run = 1'b1;
+                short_conv = 1'b0;
+                u_model.preset_hold(v_source_2);
+                release_reset();
+                for (pulse = 0; pulse < PULSES; pulse++)
+                    for (sample = 0; sample < 24; sample++) begin
+                        next_code(value);
+                        $display("pulse %0d sample %0d code %0d", pulse, sample, value);
+                    end
+            end
+
+            default: $fatal(1, "unknown bench %0s", bench);
+        endcase
+        $finish;
+    end
+
+    initial begin
+        #(1.5e9);
+        $fatal(1, "model bench %0s timed out", bench);
+    end
+
+endmodule
