@@ -34,14 +34,23 @@ actrl [d_clk d_rst d_e1 d_e0 d_run d_cal d_short d_range d_comp]
 * d_cosim drives nothing until an input changes, so the operating point would see every control
 * low. The entry's preset levels reach the bridges through these gates until 200 ns, while reset is
 * still low and the controller already drives the same levels.
+* The presets travel inverted and an inverter restores them. XSPICE starts every digital net at zero,
+* so the first analog solve then sees every preset control high rather than every control low, where
+* nothing holds WE against the cell current and slow_cold needed the transient fallback.
 .param p_conv={(1 - entry1) * entry0}
 .param p_idle={entry1 * (1 - entry0)}
-vp_track   pa_track   0 pwl(0 {(1 - p_conv - p_idle) * vdd} 200n {(1 - p_conv - p_idle) * vdd} 201n 0)
-vp_byp     pa_byp     0 pwl(0 {(1 - p_conv) * vdd} 200n {(1 - p_conv) * vdd} 201n 0)
-vp_hold    pa_hold    0 pwl(0 {p_conv * vdd} 200n {p_conv * vdd} 201n 0)
-vp_one     pa_one     0 pwl(0 {vdd} 200n {vdd} 201n 0)
-vp_range   pa_range   0 pwl(0 {range * vdd} 200n {range * vdd} 201n 0)
-apre [pa_track pa_byp pa_hold pa_one pa_range] [p_track p_byp p_hold p_one p_range] adc_th
+vp_track   pa_track   0 pwl(0 {(p_conv + p_idle) * vdd} 200n {(p_conv + p_idle) * vdd} 201n {vdd})
+vp_byp     pa_byp     0 pwl(0 {p_conv * vdd} 200n {p_conv * vdd} 201n {vdd})
+vp_hold    pa_hold    0 pwl(0 {(1 - p_conv) * vdd} 200n {(1 - p_conv) * vdd} 201n {vdd})
+vp_one     pa_one     0 pwl(0 0 200n 0 201n {vdd})
+vp_range   pa_range   0 pwl(0 {(1 - range) * vdd} 200n {(1 - range) * vdd} 201n {vdd})
+apre [pa_track pa_byp pa_hold pa_one pa_range] [n_track n_byp n_hold n_one n_range] adc_th
+anot_track n_track p_track not_fast
+anot_byp   n_byp   p_byp   not_fast
+anot_hold  n_hold  p_hold  not_fast
+anot_one   n_one   p_one   not_fast
+anot_range n_range p_range not_fast
+.model not_fast d_inverter(rise_delay=1p fall_delay=1p)
 aor_track [d_track p_track] o_track or_fast
 aor_byp   [d_byp p_byp]     o_byp   or_fast
 aor_hold  [d_amp_hold p_hold] o_amp_hold or_fast

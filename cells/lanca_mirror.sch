@@ -142,17 +142,7 @@ C {devices/lab_pin.sym} 420 1230 0 0 {name=l25D lab=vc}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l25G lab=vc}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l25S lab=vdd}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l25B lab=vdd}
-T {cascode bias: mirror Vsd near 0.3 V} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=Mcb1 L=8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l26D lab=vc}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l26G lab=vc}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l26S lab=vdd}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l26B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mcb2 L=8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1230 0 0 {name=l27D lab=vc}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l27G lab=vc}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l27S lab=vdd}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l27B lab=vdd}
+T {one unit at 1 uA: vc low enough for mirror Vsd at fast_hot} 440 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=Mcoff L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l28D lab=vc}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l28G lab=en}
@@ -163,7 +153,7 @@ C {devices/lab_pin.sym} 2020 1230 0 0 {name=l29D lab=vc}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l29G lab=rangeb}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l29S lab=vcr}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l29B lab=vdd}
-T {range 1 input units switched at the cascode gate} 2040 1240 0 0 0.2 0.2 {}
+T {range 1 input units off at cascode and gate} 2040 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Moff_vcr L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l30D lab=vcr}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l30G lab=range}
@@ -175,21 +165,21 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l31G lab=en}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l31S lab=vdd}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l31B lab=vdd}
 T {idle: M1 current from this switch} 440 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=Mm0 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=Mm0 L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l32D lab=a0}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l32G lab=min}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l32S lab=vdd}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l32B lab=vdd}
-T {unit 8/8 LVT: low Vsg for M1 headroom, 64 um2 for matching} 840 1540 0 0 0.2 0.2 {}
+T {unit 16/16 LVT: L 16u for 1/f noise, 256 um2 for matching} 840 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=Mc0 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l33D lab=min}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l33G lab=vc}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l33S lab=a0}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l33B lab=vdd}
 T {low-voltage cascode} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=Mm1 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=Mm1 L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l34D lab=a1}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l34G lab=min}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l34G lab=gr}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l34S lab=vdd}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l34B lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=Mc1 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -197,9 +187,9 @@ C {devices/lab_pin.sym} 2020 1530 0 0 {name=l35D lab=min}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l35G lab=vcr}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l35S lab=a1}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l35B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=Mm2 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=Mm2 L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l36D lab=a2}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l36G lab=min}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l36G lab=gr}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l36S lab=vdd}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l36B lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=Mc2 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -207,9 +197,9 @@ C {devices/lab_pin.sym} 420 1830 0 0 {name=l37D lab=min}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l37G lab=vcr}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l37S lab=a2}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l37B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=Mm3 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=Mm3 L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l38D lab=a3}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l38G lab=min}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l38G lab=gr}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l38S lab=vdd}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l38B lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=Mc3 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -217,7 +207,7 @@ C {devices/lab_pin.sym} 1220 1830 0 0 {name=l39D lab=min}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l39G lab=vcr}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l39S lab=a3}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l39B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=Mmo L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=Mmo L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1830 0 0 {name=l40D lab=ao}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l40G lab=min}
 C {devices/lab_pin.sym} 1620 1770 0 0 {name=l40S lab=vdd}
@@ -228,7 +218,7 @@ C {devices/lab_pin.sym} 2020 1830 0 0 {name=l41D lab=out}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l41G lab=vc}
 C {devices/lab_pin.sym} 2020 1770 0 0 {name=l41S lab=ao}
 C {devices/lab_pin.sym} 2020 1800 0 0 {name=l41B lab=vdd}
-C {devices/capa.sym} 0 2100 0 0 {name=Cwire_min value=10f}
+C {devices/capa.sym} 0 2100 0 0 {name=Cwire_min value=20f}
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l42p lab=min}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l42m lab=vss}
 T {wire load (estimate)} 40 2140 0 0 0.2 0.2 {}
@@ -237,43 +227,83 @@ C {devices/lab_pin.sym} 400 2070 0 0 {name=l43p lab=out}
 C {devices/lab_pin.sym} 400 2130 0 0 {name=l43m lab=vss}
 T {wire load (estimate)} 440 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=Mped0 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2070 0 0 {name=l44D lab=out}
+C {devices/lab_pin.sym} 820 2070 0 0 {name=l44D lab=pd}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l44G lab=nb}
 C {devices/lab_pin.sym} 820 2130 0 0 {name=l44S lab=vss}
 C {devices/lab_pin.sym} 820 2100 0 0 {name=l44B lab=vss}
-T {pedestal 1 uA or 2.5/4 uA, L 20u} 840 2140 0 0 0.2 0.2 {}
+T {pedestal 1 uA or 2.5/4 uA, L 20u, cascoded} 840 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=Mped1 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2070 0 0 {name=l45D lab=out}
+C {devices/lab_pin.sym} 1220 2070 0 0 {name=l45D lab=pd}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l45G lab=nb}
 C {devices/lab_pin.sym} 1220 2130 0 0 {name=l45S lab=vss}
 C {devices/lab_pin.sym} 1220 2100 0 0 {name=l45B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=Mped2 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2070 0 0 {name=l46D lab=out}
+C {devices/lab_pin.sym} 1620 2070 0 0 {name=l46D lab=pd}
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l46G lab=nb}
 C {devices/lab_pin.sym} 1620 2130 0 0 {name=l46S lab=vss}
 C {devices/lab_pin.sym} 1620 2100 0 0 {name=l46B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=Mped3 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2070 0 0 {name=l47D lab=out}
+C {devices/lab_pin.sym} 2020 2070 0 0 {name=l47D lab=pd}
 C {devices/lab_pin.sym} 1980 2100 0 0 {name=l47G lab=nb}
 C {devices/lab_pin.sym} 2020 2130 0 0 {name=l47S lab=vss}
 C {devices/lab_pin.sym} 2020 2100 0 0 {name=l47B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=Mped4 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 0 0 {name=l48D lab=out}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l48D lab=pd}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l48G lab=nb}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l48S lab=vss}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l48B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=Mpedr0 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2370 0 0 {name=l49D lab=out}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l49D lab=pd}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l49G lab=nbr}
 C {devices/lab_pin.sym} 420 2430 0 0 {name=l49S lab=vss}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l49B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=Mpedr1 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2370 0 0 {name=l50D lab=out}
+C {devices/lab_pin.sym} 820 2370 0 0 {name=l50D lab=pd}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l50G lab=nbr}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l50S lab=vss}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l50B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=Mpedr2 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2370 0 0 {name=l51D lab=out}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l51D lab=pd}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l51G lab=nbr}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l51S lab=vss}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l51B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=Msw_gr L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2730 0 0 {name=l52D lab=gr}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l52G lab=rangeb}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l52S lab=min}
+C {devices/lab_pin.sym} 20 2700 0 0 {name=l52B lab=vdd}
+T {switch, no DC current: small} 40 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=Moff_gr L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2730 0 0 {name=l53D lab=gr}
+C {devices/lab_pin.sym} 380 2700 0 0 {name=l53G lab=range}
+C {devices/lab_pin.sym} 420 2670 0 0 {name=l53S lab=vdd}
+C {devices/lab_pin.sym} 420 2700 0 0 {name=l53B lab=vdd}
+T {range 0: gates at vdd, off LVT cascodes leaked 9 nA at fast_hot} 440 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2700 0 0 {name=Mpc L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2670 0 0 {name=l54D lab=out}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l54G lab=vpc}
+C {devices/lab_pin.sym} 1220 2730 0 0 {name=l54S lab=pd}
+C {devices/lab_pin.sym} 1220 2700 0 0 {name=l54B lab=vss}
+T {pedestal cascode 4/1 LVT: 0.37 V across it at slow_cold} 1240 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2700 0 0 {name=Mpbp L=8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2730 0 0 {name=l55D lab=vpc}
+C {devices/lab_pin.sym} 1580 2700 0 0 {name=l55G lab=vc}
+C {devices/lab_pin.sym} 1620 2670 0 0 {name=l55S lab=vdd}
+C {devices/lab_pin.sym} 1620 2700 0 0 {name=l55B lab=vdd}
+T {copy of Mcb0: 1 uA into the stack} 1640 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=Mpu L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 0 {name=l56D lab=vpc}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l56G lab=vpc}
+C {devices/lab_pin.sym} 20 3030 0 0 {name=l56S lab=pl}
+C {devices/lab_pin.sym} 20 3000 0 0 {name=l56B lab=vss}
+T {matched to Mpc: pd sits one Mpl Vgs up} 40 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3000 0 0 {name=Mpl L=5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 2970 0 0 {name=l57D lab=pl}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=l57G lab=pl}
+C {devices/lab_pin.sym} 420 3030 0 0 {name=l57S lab=vss}
+C {devices/lab_pin.sym} 420 3000 0 0 {name=l57B lab=vss}
+T {one conveyor aux unit 40/5 at 1 uA: pd follows WE, like the bias sink drain} 440 3040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 3000 0 0 {name=Cwire_pd value=5f}
+C {devices/lab_pin.sym} 1200 2970 0 0 {name=l58p lab=pd}
+C {devices/lab_pin.sym} 1200 3030 0 0 {name=l58m lab=vss}
+T {wire load (estimate)} 1240 3040 0 0 0.2 0.2 {}

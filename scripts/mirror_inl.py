@@ -38,8 +38,8 @@ def main(argv):
     data = load(path)
     print(f"inl_pct = {inl_percent(data['isweep'], data['iout']):.5f}")
     print(f"m1_vds_mv = {headroom_mv(data['isweep'], data['m1_vds']):.1f}")
-    mirror = np.minimum(data["mirror_vds"], data["cascode_vds"])
-    print(f"mirror_vds_mv = {headroom_mv(data['isweep'], mirror):.1f}")
+    print(f"mirror_vds_mv = {headroom_mv(data['isweep'], data['mirror_vds']):.1f}")
+    print(f"cascode_vds_mv = {headroom_mv(data['isweep'], data['cascode_vds']):.1f}")
     return 0
 
 

@@ -50,12 +50,13 @@ def test_headroom_takes_the_smaller_extreme_in_both_orders():
 def test_script_prints_figures(tmp_path):
     current = np.linspace(-2e-6, 2e-6, 41)
     write_sweep(tmp_path / "sweep.txt", current, 0.25 * current, m1=np.full(41, 0.4),
-                cascode=np.linspace(0.35, 0.15, 41))
+                mirror=np.linspace(0.25, 0.45, 41), cascode=np.linspace(0.35, 0.15, 41))
     result = subprocess.run([sys.executable, SCRIPT, tmp_path / "sweep.txt"], capture_output=True, text=True, check=True)
     lines = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert float(lines["inl_pct"]) < 1e-6
     assert float(lines["m1_vds_mv"]) == pytest.approx(400)
-    assert float(lines["mirror_vds_mv"]) == pytest.approx(150)
+    assert float(lines["mirror_vds_mv"]) == pytest.approx(250)
+    assert float(lines["cascode_vds_mv"]) == pytest.approx(150)
 
 
 def test_missing_file_fails(tmp_path):
