@@ -154,21 +154,25 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
      - The mirror's transfer bends by 0.160% of full scale at fast_hot, where its units sit in
        weak inversion and the input cascode is left with 18 mV.
      - serious
-     - A cascode bias that follows the signal, or units out of weak inversion (open, two
-       attempts recorded in ``doc/failures``).
-     - ``mirror_linearity`` at every corner.
+     - The bend came from the cascode bias, which left the mirror units at the -2 uA end with
+       0.27 V at fast_hot. One 1/8 unit now biases the cascodes and the units are 16/16, giving
+       0.022 %, 0.003 % and 0.035 % on the schematic (third attempt, ``doc/failures``).
+     - ``mirror_linearity`` at every corner; ``mirror`` prints both headrooms.
    * - 24
      - Conversion reads 4 counts high at fast_hot, with the dump node 218 mV below vcm.
      - serious
-     - Dump within a few millivolts of vcm (open).
-     - ``conversion`` at every corner.
+     - The dump figure was stale, the vcm buffer's error amplifier already held dump within
+       1.5 mV. The error came from the pedestal, whose drains sat at vcm while the bias sink it
+       cancels sits at WE (15 to 25 nA), and from leaking range-1 cascodes. The pedestal is now
+       cascoded to WE's level and the range-1 units are off at their gates. Codes 32, 32, 32.
+     - ``conversion`` at every corner; ``convert`` prints dump minus vcm.
    * - 25
      - Nothing converts on the 2 uA range, and the range control was low in the operating
        point.
      - serious
-     - The range is now preset in the operating point; a row converting 1.5 uA on the 2 uA
-       range is still to come (open).
-     - Logic bench case "range preset during reset".
+     - The range is preset in the operating point, and a row of our own converts 1.5 uA on the
+       2 uA range (48, 48, 48 on the schematic).
+     - ``range_2ua`` at every corner; logic bench case "range preset during reset".
    * - 26
      - The whole channel costs 40 to 50 time points a clock period, so the cycle bench would
        take over two hours.
@@ -199,9 +203,10 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
      - The convert bench's operating point converged only through ngspice's transient
        fallback.
      - minor
-     - Every control has its preset level and the held node its value in the deck, the cycle
-       bench's included.
-     - ``convert`` and ``cycle`` logs.
+     - Every control has its preset level and the held node its value in the deck. XSPICE
+       starts every digital net low, so the first solve saw the whole channel off, and the
+       presets now pass the bridges inverted and are restored by an inverter.
+     - ``convert`` and ``convert_2ua`` logs at every corner; ``cycle`` at tt.
 
 Findings of our own benches, not in the plan's review:
 
