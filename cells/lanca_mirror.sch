@@ -93,10 +93,6 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l15D lab=nbr}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l15G lab=range}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l15S lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l15B lab=vss}
-C {devices/capa.sym} 1600 600 0 0 {name=Cwire_nb value=5f}
-C {devices/lab_pin.sym} 1600 570 0 0 {name=l16p lab=nb}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=l16m lab=vss}
-T {wire load (estimate)} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=Mcref0 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l17D lab=vc}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l17G lab=nb}
@@ -218,14 +214,6 @@ C {devices/lab_pin.sym} 2020 1830 0 0 {name=l41D lab=out}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l41G lab=vc}
 C {devices/lab_pin.sym} 2020 1770 0 0 {name=l41S lab=ao}
 C {devices/lab_pin.sym} 2020 1800 0 0 {name=l41B lab=vdd}
-C {devices/capa.sym} 0 2100 0 0 {name=Cwire_min value=20f}
-C {devices/lab_pin.sym} 0 2070 0 0 {name=l42p lab=min}
-C {devices/lab_pin.sym} 0 2130 0 0 {name=l42m lab=vss}
-T {wire load (estimate)} 40 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 2100 0 0 {name=Cwire_out value=10f}
-C {devices/lab_pin.sym} 400 2070 0 0 {name=l43p lab=out}
-C {devices/lab_pin.sym} 400 2130 0 0 {name=l43m lab=vss}
-T {wire load (estimate)} 440 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=Mped0 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2070 0 0 {name=l44D lab=pd}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l44G lab=nb}
@@ -303,7 +291,3 @@ C {devices/lab_pin.sym} 380 3000 0 0 {name=l57G lab=pl}
 C {devices/lab_pin.sym} 420 3030 0 0 {name=l57S lab=vss}
 C {devices/lab_pin.sym} 420 3000 0 0 {name=l57B lab=vss}
 T {one conveyor aux unit 40/5 at 1 uA: pd follows WE, like the bias sink drain} 440 3040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 3000 0 0 {name=Cwire_pd value=5f}
-C {devices/lab_pin.sym} 1200 2970 0 0 {name=l58p lab=pd}
-C {devices/lab_pin.sym} 1200 3030 0 0 {name=l58m lab=vss}
-T {wire load (estimate)} 1240 3040 0 0 0.2 0.2 {}
