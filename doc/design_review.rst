@@ -233,3 +233,10 @@ Findings of our own benches, not in the plan's review:
      - minor
      - More iterations for the operating point in the deck.
      - ``conveyor_loop`` at slow_cold.
+   * - P3
+     - With the extracted conveyor the conveyor loop bench's operating point failed at
+       slow_cold. Its seven cases sat in one netlist, and every stepping method failed on the
+       whole, although each case alone converged directly.
+     - minor
+     - One conveyor and mirror stepped through the cases by alterparam and reset.
+     - ``conveyor_loop`` at slow_cold.
