@@ -39,6 +39,24 @@ build/layout/%.gds: layout/%.tcl
 layout: $(LAYOUTS)
 all: layout
 
+# Magic's capacitance-only extraction of each drawn cell, with its parallel fingers merged into
+# one instance each, is the netlist that the benches simulate.
+REDUCED := $(LAYOUTS:build/layout/%.gds=build/reduced/%.spice)
+
+build/pex/%.spice: build/layout/%.gds scripts/extract_cell.tcl
+	@mkdir -p build/pex
+	@rm -f $@
+	CELL=$* $(MAGIC) scripts/extract_cell.tcl < /dev/null > build/pex/$*.log 2>&1
+	@test -s $@ || { echo "no extraction of $*; see build/pex/$*.log"; exit 1; }
+
+build/reduced/%.spice: build/pex/%.spice build/netlist/%.spice scripts/reduce_extracted.py
+	@mkdir -p build/reduced
+	python3 scripts/reduce_extracted.py $< build/netlist/$*.spice $@ --cell $*
+
+.PHONY: reduced
+reduced: $(REDUCED)
+all: reduced
+
 # Pictures for the documents, committed, remade by hand after a layout changes.
 PYTHON_EXE ?= python3
 PICTURES := $(LAYOUTS:build/layout/%.gds=doc/img/%.png)

@@ -259,5 +259,10 @@ trunks
 foreach net {vdd vss min out range en ib} {
     pin $net
 }
+
+# a0 is labelled on its track too, because the mirror bench probes the unit's drain.
+set x [tcl::mathfunc::min {*}$hooks(a0)]
+box values ${x}um [expr {$track(a0) - 0.2}]um [expr {$x + 0.2}]um [expr {$track(a0) + 0.2}]um
+label a0 c m3
 gds write build/layout/lanca_mirror.gds
 quit -noprompt
