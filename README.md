@@ -67,9 +67,24 @@ The cycle bench also prints the move of WE when the step sink turns off (0.46 mV
 
 In that run the cycle bench's operating point still converged only through ngspice's transient fallback. The deck has since been given the held node's tracked value, and a whole hand run of it at tt (signoff's start-up file, 3149 s) converged directly and read the same code, 34, and the same WE move, 0.46 mV.
 
+## Drawn core
+
+The conveyor, the mirror, the hold path and the keeper are drawn in Magic, each by one Tcl script in `layout/` that places the kit's device generators and draws every wire by hand. Matched devices sit in common-centroid or interdigitated rows with dummies at their ends. Each drawn cell has its own configuration of kind analog (`signoff/conveyor.toml`, `mirror.toml`, `holdpath.toml`, `keeper.toml`) with one row on that block alone, so that DRC, LVS and extraction are judged.
+
+The whole-channel benches simulate Magic's capacitance-only extraction of these four cells. Magic extracts every finger as its own transistor, which made the cycle bench overrun its time limit, so `scripts/reduce_extracted.py` merges parallel fingers into one instance with `mult` and `m` and drops dummies whose terminals sit on one net, keeping every capacitor (`doc/failures/extracted-core-cpu.md`).
+
+| Cell | Area (um²) | Picture |
+|---|---|---|
+| lanca_conveyor | 54504 | `doc/img/lanca_conveyor.png` |
+| lanca_holdpath | 37555 | `doc/img/lanca_holdpath.png` |
+| lanca_mirror | 19035 | `doc/img/lanca_mirror.png` |
+| lanca_keeper | 5551 | `doc/img/lanca_keeper.png` |
+
+The areas are the `area_um2` figures of `signoff run` on each cell's configuration. `make pictures` renders the PNG files from the GDS with KLayout.
+
 ## Tools
 
-The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim and KLU, xschem, Icarus Verilog (with its VPI library for d_cosim), Yosys, the OpenROAD flow in `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of `signoff/lanca.limits.toml` (an exact copy of the locked limits) through the benches named in `signoff/lanca.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim and KLU, xschem, Magic, Netgen, KLayout (for the pictures), Icarus Verilog (with its VPI library for d_cosim), Yosys, the OpenROAD flow in `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of `signoff/lanca.limits.toml` (an exact copy of the locked limits) through the benches named in `signoff/lanca.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -89,6 +104,8 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 |---|---|
 | `cells/` | Leaf cells, xschem schematics and symbols |
 | `spice/` | `lanca_adc.spice` and `lanca_channel.spice`, the levels above the cells |
+| `layout/` | Magic scripts of the drawn cells |
+| `model/` | Real-number model of the channel around the controller RTL, and its bench |
 | `rtl/` | The controller and its co-simulation wrapper |
 | `benches/` | ngspice benches, one per figure family |
 | `scripts/` | Measurements that turn simulations into figures, the logic bench and the controller flow |
