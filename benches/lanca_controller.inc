@@ -24,10 +24,11 @@ actrl [d_clk d_rst d_e1 d_e0 d_run d_cal d_short d_range d_comp]
 + [d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_over
 +  d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_caldone d_sel d_track d_byp d_keep d_amp_step d_amp_hold
 +  d_conv_step d_rng d_inten d_rst_int d_ref_pos d_ref_neg d_adc_en d_bias_en] null lanca_ctrl_icarus
-* Outputs leave 10 ns after the input that caused them. With a shorter delay d_cosim cuts back a
+* Outputs leave 30 ns after the input that caused them. With a shorter delay d_cosim cuts back a
 * time step that ngspice has already accepted whenever the step ran past the input, and the retried
-* step can move a crossing earlier than a time Icarus has already reached.
-.model lanca_ctrl_icarus d_cosim simulation="ivlng" delay=10n
+* step can move a crossing earlier than a time Icarus has already reached. 10 ns was too short for
+* the extracted core at the step sink's turn-off.
+.model lanca_ctrl_icarus d_cosim simulation="ivlng" delay=30n
 + sim_args=["$ROOT/build/ctrl/lanca_ctrl_cosim.vvp"]
 
 * OPERATING-POINT PRESET

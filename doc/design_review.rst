@@ -120,8 +120,9 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
      - A hold loop crossing at 250 Hz supplies only half of a 0.25 uA cell current at the
        first conversion, so a short code reads about 16.
      - serious
-     - Hold crossing of 1.5 to 2.5 kHz at 100 nF with a 5 nV/rtHz control amp (open: the first
-       cut crosses at about 1.1 kHz), and the hold-loop transfer in the charge budget.
+     - Hold crossing of 1.5 to 2.5 kHz at 100 nF (now 1589, 1821 and 1767 Hz at tt, slow_cold
+       and fast_hot with the two-stage amplifier), and the hold-loop transfer in the charge
+       budget.
      - ``cycle``; ``ctrl_loop`` prints the hold crossing.
    * - 19
      - One trim code found on the 0.5 uA range leaves 15 nA on the 2 uA range.
@@ -141,7 +142,11 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
      - The first-cut control amp gives 330 nV/rtHz at 1 kHz and 4.0 nA through the window,
        and is a current-mirror OTA rather than a two-stage class-AB amplifier.
      - fatal
-     - Two-stage class-AB amplifier with a large LVT pair near 70 uA of tail in hold (open).
+     - Two-stage class-AB amplifier, cell-compensated, with an LVT pair at 178 uA of tail in hold
+       and its bias gates sampled at the start of hold. noise_hold is 324, 309 and 366 pA on the
+       extracted core, the amplifier's share 208, 207 and 232 pA. Its own vn is 7.4 nV/rtHz at
+       1 kHz and 5.2 at 5 kHz at tt, above the 5 nV/rtHz aimed at (``doc/failures``); 260 uA of
+       tail would reach it and break the power limit.
      - ``noise`` prints the control amp's share; ``ctrl_loop``.
    * - 22
      - The noise bench stopped at every corner and printed no figure, and the mirror ended in
@@ -191,8 +196,7 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
      - Charge terms were decayed with the wrong time constants, and three of them alone gave
        1.8 counts.
      - serious
-     - Terms recomputed for each phase, hold crossing of 1.5 kHz or more (open with the control
-       amp).
+     - Terms recomputed for each phase, hold crossing of 1.5 kHz or more at every corner.
      - ``cycle``.
    * - 29
      - The auxiliary device cannot reach 8 nV/rtHz at 6 uA.

@@ -21,6 +21,10 @@ LANCA is a chronoamperometric readout channel for an implantable aptamer drug-mo
 
 The analog blocks are xschem leaf cells in `cells/`, with SPICE above them in `spice/`. The controller `lanca_ctrl` (`rtl/lanca_ctrl.sv`) sequences the cycle, runs the conversions and holds the trim code, and in transistor benches it runs inside ngspice through d_cosim and Icarus, driving the analog controls through kit buffers at transistor level.
 
+## Control amplifier
+
+The control amplifier is a two-stage amplifier with a class-AB output and step, hold and idle bias. No Miller capacitor is placed where the cell loads it: with 10 to 100 nF of double layer on the output a Miller capacitor would leave two low poles, so the cell itself is the dominant pole in every bias and the first stage keeps a modest gain, with its pole far above the loop's crossing. With the electrode open a 40 pF MIM capacitor on the output sets the pole (`doc/failures/lanca_ctrlamp-compensation.md`). Its LVT input pair runs at 178 uA of tail in hold, and the tail and cascode bias gates are sampled when hold starts, so that the bias noise does not reach the held node through the pair's gate capacitance.
+
 ## Operating cycle
 
 | Phase | Time from the step | Control amplifier | Hold path | Conveyor and ADC |

@@ -26,3 +26,7 @@ That was not enough. The same deck under signoff, which differs from the hand ru
 Both whole runs read the same first code (33), the same WE move at the sink turn-off (0.917 mV) and the same E at the sample (-0.44322 V), so the clock's shape does not reach the figures. The whole cycle bench now takes 45 minutes at tt: 170,365 accepted and 109,083 rejected time points, with 2.0 million Newton iterations, so one point costs about 16 ms. This is over the 30 minutes we aimed at. The remaining lever is the device count (the trim array and the conveyor hold 265 of the channel's 600 transistors), which changes blocks that are otherwise finished, so the bench keeps `minutes = 60`. No tolerance was changed in any of these runs.
 
 The power bench showed that an entry at a step finds no DC operating point (gmin and source stepping fail) and falls back to a transient one, which signoff notes. The cycle bench therefore sets the held node to its tracked value with `.ic`. A whole hand run of that deck at tt took 3149 s and read code 34, as the run without it did.
+
+## Extracted core and the controller's output delay
+
+With the drawn cells simulated from Magic's extraction, every finger a transistor, the cycle bench ran past 56 minutes and was stopped. With the parallel fingers merged (`doc/failures/extracted-core-cpu.md`) it took 41.6 minutes, but d_cosim reported three time reversals at 250.2 us, the step sink's turn-off, which void the run. The step that carried the controller's output there ran more than the 10 ns output delay past its input. The controller model's outputs now leave 30 ns after their input, still under a third of a count. The convert and convert_2ua benches read the same codes with it (32 and 48 at every corner).
