@@ -13,6 +13,7 @@ module lanca_model (
     input  real         v_source_1,       // bench setpoints V1 and V2
     input  real         v_source_2,
     input  real         i_redox,          // redox branch current of the bench electrode
+    input  real         i_bench,          // bench current into WE, used with the electrode open
     output logic [10:0] code,
     output logic        code_valid,
     output logic        over_range,
@@ -22,15 +23,15 @@ module lanca_model (
 
     // PARAMETERS
     // Nominal values; a model bench overrides them from block runs at its corner and sample.
-    real dt_ns        = 10.0;        // integration step while the converter runs
-    real idle_dt_ns   = 1000.0;      // and while it is off
+    real dt_ns        = 10.0;        // step while the cell or a deintegration moves
+    real idle_dt_ns   = 1000.0;      // step otherwise
     real rs           = 100.0;       // solution resistance, ohm
     real cdl          = 100e-9;      // double layer, F
-    real c_open       = 2e-12;       // pad capacitance with the electrode open, F
     real gm_step      = 20e-3;       // control amp transconductance per bias, S
     real gm_hold      = 1.26e-3;
     real gm_idle      = 0.05e-3;
-    real i_amp_max    = 300e-6;      // class-AB output limit, A
+    real i_amp_source = 300e-6;      // class-AB output limits, A
+    real i_amp_sink   = 300e-6;
     real chold        = 50e-12;
     real stray_frac   = 0.02;        // stray on vhold over Chold
     real pedestal_v   = 10e-6;       // sample pedestal on Chold, V
@@ -48,14 +49,17 @@ module lanca_model (
     real cint         = 200e-12;
     real iref_pos     = 0.5e-6;      // deintegration currents, A
     real iref_neg     = 0.5e-6;
-    real comp_offset  = 0.0;         // comparator offset referred to the integrator output, V
-    real comp_delay_ns = 40.0;
+    real int_offset   = 0.0;         // integrator output at the end of reset, from vcm, V
+    real comp_offset  = 0.0;         // comparator trip point at the integrator output, from vcm, V
+    real comp_rise_ns = 40.0;        // comparator delay on the deintegration ramp, each direction
+    real comp_fall_ns = 40.0;
     real noise_long   = 0.0;         // input noise through the 200 us window, A rms
     real noise_short  = 0.0;         // through the 12.5 us window of the short mode
+    real noise_open   = 0.0;         // through the 200 us window with the electrode open
     integer seed      = 1;
 
     // CONTROLLER
-    logic comp;
+    logic comp = 1'b0;
     logic sel, track, byp, keep, amp_step, amp_hold, conv_step, rng, inten, rst_int;
     logic ref_pos, ref_neg, adc_en, bias_en;
 
@@ -75,7 +79,8 @@ module lanca_model (
     real v_we = 0.0;            // move of WE from its quiescent level
     real i_cell = 0.0;          // from RE through Rs
     real i_conveyor = 0.0;      // reaching the conveyor, after its input pole
-    real i_trim, i_input, i_adc, i_noise = 0.0;
+    real i_trim = 0.0;          // into WE from the trim array
+    real i_input, i_adc, i_noise = 0.0;
     real v_int = 0.0;           // integrator output from vcm
     real gm;
 
@@ -97,22 +102,85 @@ module lanca_model (
     // The decoded integration window is not used as the event, because it can glitch in
     // zero time while the frame counter moves.
     always @(posedge code_valid or posedge rst_n)
-        i_noise = gauss() * (short_conv ? noise_short : noise_long);
+        i_noise = gauss() * (!electrode_on ? noise_open : short_conv ? noise_short : noise_long);
 
-    real dt;
+    // TRIM ARRAY
+    function automatic real trim_current(input logic [5:0] code);
+        trim_current = -trim_fixed;
+        for (int k = 0; k < 6; k++)
+            if (code[k]) trim_current = trim_current + trim_weight[k];
+    endfunction
+
+    always @(trim) i_trim = trim_current(trim);
+
+    // CONTROLS OVER A STEP
+    // Each step is worked out with the controls taken when it began. A long step ends when a
+    // control moves, and the controls are then taken 1 ps later, once the controller's decodes have
+    // settled, because a decode can glitch in zero time while the frame counter moves. A short step
+    // takes them at its end.
+    logic track_now, sel_now, step_now, hold_now, byp_now, rng_now;
+    logic rst_int_now, adc_en_now, inten_now, ref_pos_now, ref_neg_now;
+    real i_trim_now;
+    logic [17:0] taken;
+
+    function automatic logic [17:0] controls();
+        return {track, sel, amp_step, amp_hold, byp, rng, rst_int, adc_en, inten, ref_pos, ref_neg, trim,
+                electrode_on};
+    endfunction
+
+    task take_controls();
+        track_now = track;
+        sel_now = sel;
+        step_now = amp_step;
+        hold_now = amp_hold;
+        byp_now = byp;
+        rng_now = rng;
+        rst_int_now = rst_int;
+        adc_en_now = adc_en;
+        inten_now = inten;
+        ref_pos_now = ref_pos;
+        ref_neg_now = ref_neg;
+        i_trim_now = i_trim;
+    endtask
+
+    real dt, step_ns, to_trip, last_ns = 0.0;
+    logic fine;
 
     always begin
-        dt = (adc_en === 1'b0) ? idle_dt_ns : dt_ns;
-        #(dt);
+        // With the electrode open only the integrator moves, and in deintegration it moves on a
+        // straight line, so the step then ends just past the comparator's trip point.
+        fine = adc_en_now === 1'b1 && electrode_on;
+        step_ns = fine ? dt_ns : idle_dt_ns;
+        if (!fine && adc_en_now === 1'b1 && (ref_pos_now || ref_neg_now)) begin
+            to_trip = (comp_offset - v_int) * cint / (ref_pos_now ? -iref_pos : iref_neg) * 1e9;
+            if (to_trip >= 0.0 && to_trip < idle_dt_ns) step_ns = to_trip + 0.001;
+        end
+
+        if (!fine) begin
+            fork
+                #(step_ns);
+                forever begin
+                    @(track, sel, amp_step, amp_hold, byp, rng, rst_int, adc_en, inten, ref_pos, ref_neg, trim,
+                      electrode_on);
+                    #0.001;
+                    if (controls() !== taken) break;
+                end
+            join_any
+            disable fork;
+        end else begin
+            #(step_ns);
+        end
+        dt = $realtime - last_ns;
+        last_ns = $realtime;
 
         // CONTROL LOOP
         // The held setpoint rides on WE through Chold, less the share of the stray on vhold.
-        v_hold = track ? (sel ? v_source_2 : v_source_1) : held + v_we / (1.0 + stray_frac);
-        gm = amp_step ? gm_step : (amp_hold ? gm_hold : gm_idle);
+        v_hold = track_now ? (sel_now ? v_source_2 : v_source_1) : held + v_we / (1.0 + stray_frac);
+        gm = step_now ? gm_step : (hold_now ? gm_hold : gm_idle);
         if (electrode_on) begin
             i_cell = gm * (v_hold - v_we - v_dl) / (1.0 + gm * rs);
-            if (i_cell > i_amp_max) i_cell = i_amp_max;
-            if (i_cell < -i_amp_max) i_cell = -i_amp_max;
+            if (i_cell > i_amp_source) i_cell = i_amp_source;
+            if (i_cell < -i_amp_sink) i_cell = -i_amp_sink;
             v_dl = v_dl + (i_cell - i_redox) * dt * 1e-9 / cdl;
         end else begin
             i_cell = 0.0;
@@ -120,27 +188,40 @@ module lanca_model (
 
         // WORKING ELECTRODE AND CONVEYOR
         // With the bypass closed the cell current leaves through the dump follower.
-        i_conveyor = byp ? 0.0 : i_conveyor + (i_cell - i_conveyor) * dt * 1e-9 / tau_in;
-        v_we = byp ? i_cell * z_bypass : i_conveyor * zin;
+        if (byp_now) i_conveyor = 0.0;
+        else         i_conveyor = i_cell + i_bench + (i_conveyor - i_cell - i_bench) * $exp(-dt * 1e-9 / tau_in);
+        v_we = byp_now ? i_cell * z_bypass : i_conveyor * zin;
 
-        i_trim = -trim_fixed;
-        for (int k = 0; k < 6; k++)
-            if (trim[k]) i_trim = i_trim + trim_weight[k];
-        i_input = i_conveyor + i_trim + offset_in + i_noise;
-        i_adc = rng ? i_input * gain_wide + offset_wide : i_input * gain_narrow + offset_narrow;
+        i_input = i_conveyor + i_trim_now + offset_in + i_noise;
+        i_adc = rng_now ? i_input * gain_wide + offset_wide : i_input * gain_narrow + offset_narrow;
 
         // INTEGRATOR
         // Current drawn from the summing node raises the output.
-        if (rst_int || !adc_en) v_int = 0.0;
+        if (rst_int_now || !adc_en_now) v_int = int_offset;
         else begin
-            if (inten)   v_int = v_int + i_adc * dt * 1e-9 / cint;
-            if (ref_pos) v_int = v_int - iref_pos * dt * 1e-9 / cint;
-            if (ref_neg) v_int = v_int + iref_neg * dt * 1e-9 / cint;
+            if (inten_now)   v_int = v_int + i_adc * dt * 1e-9 / cint;
+            if (ref_pos_now) v_int = v_int - iref_pos * dt * 1e-9 / cint;
+            if (ref_neg_now) v_int = v_int + iref_neg * dt * 1e-9 / cint;
         end
+
+        if (!fine) #0.001;
+        take_controls();
+        if (!fine) taken = controls();
     end
 
     // COMPARATOR
-    always @(v_int) comp <= #(comp_delay_ns) (v_int > comp_offset);
+    // The output follows the decision after its delay in each direction, and a decision that turns
+    // back within the delay is not passed on.
+    logic decision = 1'b0;
+    always @(v_int, comp_offset) decision = v_int > comp_offset;
+    always @(posedge decision) begin
+        #(comp_rise_ns);
+        if (decision) comp = 1'b1;
+    end
+    always @(negedge decision) begin
+        #(comp_fall_ns);
+        if (!decision) comp = 1'b0;
+    end
 
     // SETTLED HOLD STATE
     // Benches that enter in convert start from the loop settled on the redox current.
@@ -150,22 +231,6 @@ module lanca_model (
         held = setpoint - v_we;
         v_dl = held + v_we / (1.0 + stray_frac) - v_we - i_redox * (1.0 / gm_hold + rs);
     endtask
-
-    // INPUT OFFSET
-    // Input current that a long conversion reads as zero on the range in use, with the trim in
-    // place and the stored correction of the 2 uA range applied; the comparator offset counts as
-    // the charge it leaves on Cint over the integration.
-    function automatic real input_offset(input logic wide, input logic corrected);
-        real at_adc, gain;
-        at_adc = (wide ? offset_wide : offset_narrow) + comp_offset * cint / 200e-6;
-        gain = wide ? gain_wide : gain_narrow;
-        i_trim = -trim_fixed;
-        for (int k = 0; k < 6; k++)
-            if (trim[k]) i_trim = i_trim + trim_weight[k];
-        input_offset = i_trim + offset_in + at_adc / gain;
-        if (wide && corrected)
-            input_offset = input_offset - real'(u_ctrl.wide_offset) / 4.0 * iref_pos / 1024.0 / gain;
-    endfunction
 
     // PARAMETER FILE
     // Lines of "name value"; an unknown name stops the run.
@@ -186,7 +251,8 @@ module lanca_model (
                     "gm_step": gm_step = value;
                     "gm_hold": gm_hold = value;
                     "gm_idle": gm_idle = value;
-                    "i_amp_max": i_amp_max = value;
+                    "i_amp_source": i_amp_source = value;
+                    "i_amp_sink": i_amp_sink = value;
                     "chold": chold = value;
                     "stray_frac": stray_frac = value;
                     "pedestal_v": pedestal_v = value;
@@ -209,10 +275,13 @@ module lanca_model (
                     "cint": cint = value;
                     "iref_pos": iref_pos = value;
                     "iref_neg": iref_neg = value;
+                    "int_offset": int_offset = value;
                     "comp_offset": comp_offset = value;
-                    "comp_delay_ns": comp_delay_ns = value;
+                    "comp_rise_ns": comp_rise_ns = value;
+                    "comp_fall_ns": comp_fall_ns = value;
                     "noise_long": noise_long = value;
                     "noise_short": noise_short = value;
+                    "noise_open": noise_open = value;
                     "seed": seed = $rtoi(value);
                     default: $fatal(1, "unknown model parameter %0s", name);
                 endcase
@@ -221,6 +290,9 @@ module lanca_model (
             end
         end
         $fclose(fd);
+        i_trim = trim_current(trim);
+        decision = v_int > comp_offset;
+        comp = decision;
     endtask
 
 endmodule
