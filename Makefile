@@ -99,5 +99,6 @@ crossings: all
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	    echo "$$bench $$corner"; done; done | \
-	xargs -P 4 -n 2 sh -c 'signoff sim tests/cases/crossings.toml $$0 --corner $$1 > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 failed"'
+	xargs -P 4 -n 2 sh -c 'signoff sim tests/cases/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
+	    > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 failed"'
 	@grep -h "^row " build/crossings/*.log

@@ -131,7 +131,8 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
        conversions on the 2 uA range and subtracts their mean, kept in quarter counts, from
        every code of that range.
      - Logic bench cases on both ranges and searches ending at either end of the trim; fault
-       ``ctrl_wide_offset_sign``. The offset bench with the model is still to come (open).
+       ``ctrl_wide_offset_sign``. The model's offset bench gives the 2 uA range within 1.0 nA
+       at tt, but the 0.5 uA range misses (open, see ``signoff/pending``).
    * - 20
      - Turning the step sink off at the bias change moves WE by about 6 mV just as the loop
        slows.
@@ -183,8 +184,9 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
        take over two hours.
      - serious
      - First conversion at 1.1 ms, KLU, and a bench clock with tanh-shaped 2 ns edges, which
-       takes 15 points a period instead of 40 (``doc/failures/cycle-bench-cpu.md``). The bench
-       still needs 45 minutes, over the 30 aimed at.
+       takes 15 points a period instead of 40 (``doc/failures/cycle-bench-cpu.md``). With the
+       extracted core its parallel fingers are merged into one instance each. The bench still
+       needs about 42 minutes, over the 30 aimed at.
      - Run time of ``cycle`` in the README.
    * - 27
      - With Chold to ground WE steps 0.25 to 0.45 mV at release and 25 to 45 pC reach the
