@@ -44,47 +44,33 @@ With `cal` set at reset and the electrode open, the controller calibrates both r
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/lanca.toml` on a clean clone on 22 December 2026 (verdict SIGNOFF OPEN). Every transistor figure comes from the schematic netlists (xschem, with estimated wire loads); no block is drawn or extracted yet. Rows that are not met are listed in `signoff/pending` with their best figure.
+Figures from the CI run of `.ci/run` on a clean clone on 23 December 2026 (verdict of `signoff run signoff/lanca.toml`: SIGNOFF OPEN, 20 of 21 rows met, the 3 faults caught; the four drawn cells each end SIGNOFF PASS in their own configuration). The conveyor, mirror, hold path and keeper are simulated from their extracted layout (capacitance only, parallel fingers merged); every other cell from its schematic with estimated wire loads, which signoff labels "on the schematic". Rows from the model use parameters from block runs at the same corner. Rows that are not met are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Worst figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| noise_hold (.noise estimate of the hold state) | 400 pA | 6800 pA | fast_hot | noise | missed, control amplifier (6453 pA of 6457 at tt) |
-| settling | 1 mV at 500 us | 0.182 mV | fast_hot | settle | met |
-| droop | 2 mV/s | 0.054 mV/s | fast_hot, 8 samples | droop | met |
-| mirror_linearity | 0.1% | 0.160% | fast_hot | mirror | missed |
-| offset_residual | 1.5 nA | | | offset (model) | not built |
-| dynamic_range | 60 dB | | | dynrange (model) | not built |
-| power | 130 uW | 94.1 uW | tt | power | met |
-| conversion | 2 counts | 4 counts (code 36) | fast_hot | convert | missed (tt and slow_cold 2) |
-| cycle | 2 counts | 2 counts (code 34) | tt | cycle | met |
-| model_agreement | 2 counts | | | convert (model) | not built |
-| control_amp_stability | 45 deg | 55.6 deg | fast_hot, 10 nF, sink off | ctrl_loop | met |
-| conveyor_stability | 45 deg | 56.4 deg | fast_hot | conveyor_loop | met |
-| keeper_stability | 45 deg | 95.2 deg | slow_cold | keeper_loop | met |
+| noise_hold (.noise estimate of the hold state) | 400 pA | 366.4 pA | fast_hot | noise | met (stretch 250 pA missed) |
+| settling | 1 mV at 500 us | 0.233 mV | fast_hot | settle | met |
+| droop | 2 mV/s | 0.076 mV/s | fast_hot, 8 samples | droop | met |
+| mirror_linearity | 0.1% | 0.034% | fast_hot | mirror | met |
+| offset_residual | 1.5 nA | 53.1 nA (2 uA range within 1.0 nA) | fast_hot, 12 samples | offset (model) | missed |
+| offset_before_trim (reported) | | 170.8 nA | fast_hot, 12 samples | offset (model) | printed |
+| dynamic_range | 60 dB | 62.6 dB | fast_hot | dynrange (model) | met |
+| power | 130 uW | 127.9 uW | tt | power | met |
+| conversion | 2 counts | 0 (code 32) | every corner | convert | met |
+| range_2ua (our own row) | 2 counts | 0 (code 48) | every corner | convert_2ua | met |
+| cycle | 2 counts | 0 (code 32) | tt | cycle | met |
+| model_agreement | 2 counts | 0 | every corner | convert (model) | met |
+| control_amp_stability | 45 deg | 53.1 deg | fast_hot, 10 nF | ctrl_loop | met |
+| conveyor_stability | 45 deg | 56.6 deg | fast_hot | conveyor_loop | met |
+| keeper_stability | 45 deg | 92.3 deg | fast_hot | keeper_loop | met |
 | integrator_stability | 45 deg | 60.7 deg | fast_hot | integrator_loop | met |
 | bias_startup | 100 us | 10.1 us | slow_cold, 1 ms ramp | startup | met |
+| t0_spread (reported) | | 0.52% | tt | records (model) | printed |
 | logic_bench, logic_reset | 0 | 0 | | logic (Icarus, RTL) | met |
 | flow_routing | 0 | 0 | | flow (routed netlist) | met |
-| flow_setup, flow_hold | 0 ns | 28.99 ns, 0.209 ns | slow, fast | flow (routed netlist) | met |
+| flow_setup, flow_hold | 0 ns | 29.28 ns, 0.212 ns | slow, fast | flow (routed netlist) | met |
 
-The cycle bench also prints the move of WE when the step sink turns off (0.46 mV) and E at the sample (-0.44334 V) and just before the first conversion (-0.44329 V). The power bench gives 361.8 uA in step and 35.3 uA in idle, of which the synthesised controller (simulated at transistor level) takes 7.4 uW of the average.
-
-In that run the cycle bench's operating point still converged only through ngspice's transient fallback. The deck has since been given the held node's tracked value, and a whole hand run of it at tt (signoff's start-up file, 3149 s) converged directly and read the same code, 34, and the same WE move, 0.46 mV.
-
-## Drawn core
-
-The conveyor, the mirror, the hold path and the keeper are drawn in Magic, each by one Tcl script in `layout/` that places the kit's device generators and draws every wire by hand. Matched devices sit in common-centroid or interdigitated rows with dummies at their ends. Each drawn cell has its own configuration of kind analog (`signoff/conveyor.toml`, `mirror.toml`, `holdpath.toml`, `keeper.toml`) with one row on that block alone, so that DRC, LVS and extraction are judged.
-
-The whole-channel benches simulate Magic's capacitance-only extraction of these four cells. Magic extracts every finger as its own transistor, which made the cycle bench overrun its time limit, so `scripts/reduce_extracted.py` merges parallel fingers into one instance with `mult` and `m` and drops dummies whose terminals sit on one net, keeping every capacitor (`doc/failures/extracted-core-cpu.md`).
-
-| Cell | Area (um²) | Picture |
-|---|---|---|
-| lanca_conveyor | 54504 | `doc/img/lanca_conveyor.png` |
-| lanca_holdpath | 37555 | `doc/img/lanca_holdpath.png` |
-| lanca_mirror | 19035 | `doc/img/lanca_mirror.png` |
-| lanca_keeper | 5551 | `doc/img/lanca_keeper.png` |
-
-The areas are the `area_um2` figures of `signoff run` on each cell's configuration. `make pictures` renders the PNG files from the GDS with KLayout.
+The hold loop crosses at 1589, 1821 and 1767 Hz at tt, slow_cold and fast_hot with 100 nF, and the stray on vhold is 4.5 to 7.1% of Chold (hand runs of ctrl_loop before CI). In a hand run of the cycle bench at tt on the same netlists the WE move at the step sink's turn-off was 0.29 mV and E at the sample -0.44344 V. The crossings of the corners, outside CI, are in `doc/crossings.md`; three cases there are still open.
 
 ## Tools
 
@@ -100,7 +86,7 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 
 ## Continuous integration
 
-`.ci/run` installs what the project uses and calls `make test`. The run of 22 December 2026 on 8 cores took 2626 s (44 minutes). The cycle bench sets that time alone: it needs about 43 minutes at tt, over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 7 minutes and up to 6 GB, most of it in the controller's transistor netlist.
+`.ci/run` installs what the project uses and calls `make test`. The run of 23 December 2026 on 8 cores took 3023 s (50 minutes). The cycle bench sets that time: it needs about 48 minutes of CPU at tt, over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 7 minutes and up to 6 GB, most of it in the controller's transistor netlist, and the model's offset bench runs 36 times (12 samples at each corner).
 
 ## Layout of the repository
 
