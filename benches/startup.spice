@@ -26,6 +26,10 @@ xdp2 dp2 dp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.5
 xdp3 dp3 dp3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdp4 dp4 dp4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Trapezoidal integration leaves a point-to-point ringing of the diode loads' capacitive current
+* after the ramp (tens of microvolts on their 0.8 pF at 100 ns steps) that never decays, so the
+* bench integrates with gear.
+.options method=gear
 .tran 100n {tstop} uic
 .csparam tstop={tstop}
 

@@ -112,12 +112,12 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l61 lab=vgp}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l62 lab=ibn1}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l63 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MO2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MO2 L=16 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l65 lab=vgp}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l66 lab=ibn2}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l67 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MO3 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MO3 L=16 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l69 lab=vgp}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l70 lab=ibn3}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 620 270 0 1 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l73 lab=vgp}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l74 lab=ibn4}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l75 lab=vdd}
-T {MO1 to MO4 equal to MP1} 0 360 0 0 0.2 0.2 {}
+T {MO1 and MO4 equal to MP1. MO2 and MO3 16/16: bias sink against pedestal} 0 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MQ1 L=2 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l76 lab=ibp1}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l77 lab=vgn}

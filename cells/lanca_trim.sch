@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l5D lab=pg}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l5G lab=ng}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l5S lab=Mref_s1}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l5B lab=vss}
-T {16 stacked copies of the Iref diode 2/8: Iref/16} 2040 40 0 0 0.2 0.2 {}
+T {16 stacked copies of the Iref diode 2/8: near Iref/16} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mref1 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l6D lab=Mref_s1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l6G lab=ng}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1220 930 0 0 {name=l21D lab=pg}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l21G lab=pg}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l21S lab=vdd}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l21B lab=vdd}
-T {32 unit diode: 1 unit is Iref/512} 1240 940 0 0 0.2 0.2 {}
+T {29 unit diode: the stack gives 29 nA, so 1 nA a unit} 1240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=Mpd1 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l22D lab=pg}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l22G lab=pg}
@@ -266,27 +266,12 @@ C {devices/lab_pin.sym} 420 2430 0 0 {name=l49D lab=pg}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l49G lab=pg}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l49S lab=vdd}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l49B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=Mpd29 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2430 0 0 {name=l50D lab=pg}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=l50G lab=pg}
-C {devices/lab_pin.sym} 820 2370 0 0 {name=l50S lab=vdd}
-C {devices/lab_pin.sym} 820 2400 0 0 {name=l50B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=Mpd30 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2430 0 0 {name=l51D lab=pg}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=l51G lab=pg}
-C {devices/lab_pin.sym} 1220 2370 0 0 {name=l51S lab=vdd}
-C {devices/lab_pin.sym} 1220 2400 0 0 {name=l51B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=Mpd31 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2430 0 0 {name=l52D lab=pg}
-C {devices/lab_pin.sym} 1580 2400 0 0 {name=l52G lab=pg}
-C {devices/lab_pin.sym} 1620 2370 0 0 {name=l52S lab=vdd}
-C {devices/lab_pin.sym} 1620 2400 0 0 {name=l52B lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=Mfix0 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2370 0 0 {name=l53D lab=out}
 C {devices/lab_pin.sym} 1980 2400 0 0 {name=l53G lab=ng}
 C {devices/lab_pin.sym} 2020 2430 0 0 {name=l53S lab=Mfix_s1}
 C {devices/lab_pin.sym} 2020 2400 0 0 {name=l53B lab=vss}
-T {fixed sink equal to code 32} 2040 2440 0 0 0.2 0.2 {}
+T {14 stacked: 32.6 nA, code 32 less a half unit} 2040 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=Mfix1 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2670 0 0 {name=l54D lab=Mfix_s1}
 C {devices/lab_pin.sym} -20 2700 0 0 {name=l54G lab=ng}
@@ -350,18 +335,8 @@ C {devices/lab_pin.sym} 2020 3000 0 0 {name=l65B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=Mfix13 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 0 {name=l66D lab=Mfix_s13}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l66G lab=ng}
-C {devices/lab_pin.sym} 20 3330 0 0 {name=l66S lab=Mfix_s14}
+C {devices/lab_pin.sym} 20 3330 0 0 {name=l66S lab=vss}
 C {devices/lab_pin.sym} 20 3300 0 0 {name=l66B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3300 0 0 {name=Mfix14 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3270 0 0 {name=l67D lab=Mfix_s14}
-C {devices/lab_pin.sym} 380 3300 0 0 {name=l67G lab=ng}
-C {devices/lab_pin.sym} 420 3330 0 0 {name=l67S lab=Mfix_s15}
-C {devices/lab_pin.sym} 420 3300 0 0 {name=l67B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3300 0 0 {name=Mfix15 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3270 0 0 {name=l68D lab=Mfix_s15}
-C {devices/lab_pin.sym} 780 3300 0 0 {name=l68G lab=ng}
-C {devices/lab_pin.sym} 820 3330 0 0 {name=l68S lab=vss}
-C {devices/lab_pin.sym} 820 3300 0 0 {name=l68B lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 3300 0 0 {name=Mb0_0 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 3330 0 0 {name=l69D lab=b0}
 C {devices/lab_pin.sym} 1180 3300 0 0 {name=l69G lab=pg}
