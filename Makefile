@@ -102,3 +102,15 @@ crossings: all
 	xargs -P 4 -n 2 sh -c 'signoff sim tests/cases/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
 	    > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 failed"'
 	@grep -h "^row " build/crossings/*.log
+
+# DATASHEET CURVES
+# One run of each bench that the datasheet plots, then the pictures in doc/img.
+PLOT_BENCHES := settle:tt noise:tt mirror:tt convert:tt
+.PHONY: plots
+plots: all
+	@rm -rf build/plots && mkdir -p build/plots
+	for item in $(PLOT_BENCHES); do \
+	    signoff sim signoff/lanca.toml $${item%%:*} --corner $${item##*:} --out build/plots/$${item%%:*} \
+	        > build/plots/$${item%%:*}.log 2>&1 || exit 1; done
+	signoff sim signoff/lanca.toml droop --corner fast_hot --samples 0 --out build/plots/droop > build/plots/droop.log 2>&1
+	python3 scripts/datasheet_plots.py build/plots doc/img --run "make plots, $$(date -u '+%d %b %Y')"

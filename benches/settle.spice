@@ -66,6 +66,7 @@ bred x we i = 0.5u*exp(-(time-tu)/2.5m)*u(time-tu)*u(td-time) + 0.5u*exp(-(time-
 .control
 run
 let e = v(we) - v(re)
+wrdata settle.txt v(we) v(re)
 meas tran e_up_early find e at=600u
 meas tran e_up_late find e at=3.1m
 meas tran e_down_early find e at=4.6m

@@ -108,13 +108,13 @@ module tb_model;
         #1 rst_n = 1'b0;
 
         case (bench)
-            // one short conversion from the settled hold state, as the transistor bench does
+            // one short conversion from the settled hold state, as the transistor bench does, or a long one
             "convert": begin
                 if (!$value$plusargs("current=%f", current)) current = 0.25e-6;
                 if (!$value$plusargs("range=%d", value)) value = 0;
                 range_in = value[0];
                 entry = 2'd1;
-                short_conv = 1'b1;
+                short_conv = !$test$plusargs("long");
                 i_redox = current;
                 #(2 * CLK_NS);
                 u_model.preset_hold(v_source_1);

@@ -23,14 +23,14 @@ The run was made on 23 December 2026 from the tree of commit "Crossings run each
 | integrator_stability (45 deg) | 72.6 | 67.8 | 70.1 | 73.8 |
 | mirror_linearity (0.1 %) | 0.0024 | 0.0341 | 0.0031 | 0.0345 |
 | noise_hold (400 pA) | 374.6 | 334.1 | 370.3 | 351.8 |
-| bias_startup (100 us) | **300.1** with a 1 us supply ramp (87.5 with 1 ms) | 0.41 | 9.2 | **not settled** with a 1 us ramp (85.2 with 1 ms) |
+| bias_startup (100 us) | 0.96 with a 1 us ramp, 87.3 with 1 ms (first run: 300.1) | 0.41 | 9.2 | 0.85 with a 1 us ramp, 84.9 with 1 ms (first run: not settled) |
 | conversion (2 counts) | 2 (code 34) | 0 | 0 | **4** (code 28) |
 | model_agreement (2 counts) | 2 | 0 | 0 | **4** (model 32) |
 
 ## What missed
 
 - **Droop at slow and cold.** At both slow, cold crossings several mismatch samples droop at about 80 mV/s, forty times the limit, while the fast, hot corners give under 0.1 mV/s. Leakage falls with temperature, so this is not junction leakage; the held node is being pulled by something that only a slow, cold part shows (the keeper's offset on the middle node, or a sampled bias of the control amplifier, are the first suspects). The droop row is judged at fast_hot only, so the signoff corners do not see it. It is not traced yet.
-- **Bias start-up at 1.9 V with slow devices or high resistors.** With a 1 us supply ramp the constant-gm generator takes 300 us at ss_hv_cold and has not settled at the end of the record at ff_rc_high. With a 1 ms ramp both take about 86 us, close to the 100 us limit. Not traced yet.
+- **Bias start-up at 1.9 V with slow devices or high resistors.** With a 1 us supply ramp the constant-gm generator took 300 us at ss_hv_cold and had not settled at the end of the record at ff_rc_high. The currents were settled, but the diode loads of the bench rang from one time point to the next under trapezoidal integration, and the settling check saw that as a current outside its band (doc/failures/offset-trim-range.md). With gear integration both corners settle within 1 us of the ramp. With a 1 ms ramp they take 87 and 85 us, because the generator's current still follows the supply over the last part of the ramp (its output is 0.88 uA at slow_cold and 1.20 uA at ss_hv_cold, both slow and cold). That is met, with little margin, and it stays a row of our own. The start-up runs were repeated on 23 December 2026 after the bias generator's two outputs for the sink and pedestal were enlarged.
 - **Conversion with fast devices and high resistors.** The code reads 28 instead of 32 at ff_rc_high, 4 counts low, and the model (from the same corner's block runs) reads 32, so the error sits in a part that the model does not carry. Not traced yet.
 
 All three stay open in `signoff/pending` until they are traced and mended, and each will then keep its case as a row of our own.
