@@ -132,7 +132,7 @@ not met yet, and the row or part is then listed in ``signoff/pending``.
        every code of that range.
      - Logic bench cases on both ranges and searches ending at either end of the trim; fault
        ``ctrl_wide_offset_sign``. The model's offset bench gives the 2 uA range within 1.0 nA
-       at tt, but the 0.5 uA range misses (open, see ``signoff/pending``).
+       at tt; the 0.5 uA range is finding P4.
    * - 20
      - Turning the step sink off at the bias change moves WE by about 6 mV just as the loop
        slows.
@@ -246,3 +246,21 @@ Findings of our own benches, not in the plan's review:
      - minor
      - One conveyor and mirror stepped through the cases by alterparam and reset.
      - ``conveyor_loop`` at slow_cold.
+   * - P4
+     - The conveyor's bias sink and the mirror's pedestal take their 1 uA from two outputs of
+       the bias generator, whose 4/4 PMOS devices mismatch by 25 nA sigma, and the trim steps
+       came out at 0.905 nA, so the offset before the trim (29 nA sigma) passed the trim's
+       reach in 5 to 6 of 12 samples.
+     - serious
+     - Those two outputs 16/16, and the trim's unit diode and fixed sink resized for 1 nA
+       steps (``doc/failures/offset-trim-range.md``). About 13.5 nA sigma remains against the
+       8 nA of the plan, so the trim covers 2.2 sigma. The rest sits in the drawn conveyor and
+       mirror.
+     - ``offset`` with 12 samples at each corner.
+   * - P5
+     - With larger bias outputs the start-up bench's diode loads rang from one time point to
+       the next under trapezoidal integration, so its check found no settled current.
+     - minor
+     - The start-up bench integrates with gear. A row of our own holds the start-up at slow
+       devices and 1.9 V, the crossing where the first run read 300 us through the same ringing.
+     - ``startup``; row ``bias_startup_high_supply``.
