@@ -68,12 +68,12 @@ C {devices/lab_pin.sym} 820 -280 0 1 {name=l28 lab=ns1}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 820 -220 0 1 {name=l30 lab=ns}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l31 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -120 0 0 {name=MS2 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -120 0 0 {name=MS2 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l32 lab=ns}
 C {devices/lab_pin.sym} 780 -120 0 0 {name=l33 lab=vgn}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l35 lab=vss}
-T {wide: holds ns low once the core runs} 860 -130 0 0 0.2 0.2 {}
+T {W 40u: sinks the pull-up at 1.9 V with margin, so MS1 is off} 860 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l36 lab=vgp}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l37 lab=ns}

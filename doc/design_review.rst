@@ -262,5 +262,16 @@ Findings of our own benches, not in the plan's review:
        the next under trapezoidal integration, so its check found no settled current.
      - minor
      - The start-up bench integrates with gear. A row of our own holds the start-up at slow
-       devices and 1.9 V, the crossing where the first run read 300 us through the same ringing.
+       devices and 1.9 V, the crossing where the first run read 300 us. That run may have seen
+       the oscillation of P6 instead, and it was not repeated on the old tree.
      - ``startup``; row ``bias_startup_high_supply``.
+   * - P6
+     - At 1.9 V with typical or high resistors the generator's start-up branch stayed on, so
+       MS1 closed a second loop through the slow ns node. With the 4/4 outputs it oscillated
+       at 7.9 MHz and the short conversion read 28 at ff_rc_high. With the 16/16 outputs it
+       still rang (damping 0.06 at ss, 1.9 V, 0 C, high resistors), and the core current
+       rose by 15 to 30 % and followed the supply.
+     - serious
+     - MS2 40/0.5 in place of 10/0.5 holds ns near ground, so MS1 is off at every corner run
+       (``doc/failures/lanca_bias-startup-release.md``).
+     - ``convert`` at the crossings (``make crossings``), and kick tests by hand.
