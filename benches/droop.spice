@@ -19,18 +19,24 @@ iiref 0 iref 0.5u
 riref iref 0 100meg
 
 * CONTROLS
-* V2 is sampled at 100 us and the bypass opens at 200 us, as in the convert state. The control
-* amplifier is at hold bias throughout and the trim code is 32.
+* The control amplifier leaves step bias for hold bias at 50 us, V2 is sampled at 100 us and the
+* bypass opens at 200 us, as in the convert state. The trim code is 32.
+* Hold bias must not be on at the operating point. It opens MSG and MSC of the amplifier, so the
+* tail and cascode gates would start from whatever the solver left on them. At slow, cold corners
+* the transient fallback left the tail gate near 0 V, and the gate capacitance of the cut-off input
+* pair then carried the rising tail onto vhold at up to 80 mV/s.
 vlo lo 0 0
 vhi hi 0 {vdd}
+vastep stepa 0 pwl 0 {vdd} 50u {vdd} 50.005u 0
+vahold holda 0 pwl 0 0 50u 0 50.005u {vdd}
 vtrack tracka 0 pwl 0 {vdd} 100u {vdd} 100.005u 0
 vbyp bypa 0 pwl 0 {vdd} 200u {vdd} 200.005u 0
 xbsel hi 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 xbtrack tracka 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
 xbbyp bypa 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2
 xbkeep hi 0 0 vdd vdd keep sky130_fd_sc_hd__buf_2
-xbastep lo 0 0 vdd vdd amp_step sky130_fd_sc_hd__buf_2
-xbahold hi 0 0 vdd vdd amp_hold sky130_fd_sc_hd__buf_2
+xbastep stepa 0 0 vdd vdd amp_step sky130_fd_sc_hd__buf_2
+xbahold holda 0 0 vdd vdd amp_hold sky130_fd_sc_hd__buf_2
 xbcstep lo 0 0 vdd vdd conv_step sky130_fd_sc_hd__buf_2
 xbrng lo 0 0 vdd vdd rng sky130_fd_sc_hd__buf_2
 xbinten lo 0 0 vdd vdd inten sky130_fd_sc_hd__buf_2

@@ -101,6 +101,8 @@ mos("MCD", "nfet_01v8_lvt", *r.next(), "casc_ref", "casc_ref", "tail", "tail", 0
 mos("MCP", "pfet_01v8", *r.next(), "casc_ref", "pbias", "vdd", "vdd", 2, 4, 1, "as MBP, 0.5 uA")
 mos("MSC", "pfet_01v8_lvt", *r.next(), "casc_gate", "hold", "casc_ref", "casc_ref", 2, 0.5, 1,
     "as MSG: no bias noise on the cascode gate")
+mim("CCG", *r.next(), "casc_gate", "vss", 50,
+    "5 pF: keeps the sample within 15 mV of casc_ref across the load step at the hold edge")
 
 # LOADS
 r = Row(1400, "FIRST-STAGE LOADS")
