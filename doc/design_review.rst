@@ -275,3 +275,13 @@ Findings of our own benches, not in the plan's review:
      - MS2 40/0.5 in place of 10/0.5 holds ns near ground, so MS1 is off at every corner run
        (``doc/failures/lanca_bias-startup-release.md``).
      - ``convert`` at the crossings (``make crossings``), and kick tests by hand.
+   * - P7
+     - The droop bench started the control amplifier in hold bias, where only the solver sets
+       its sampled gates. In the samples whose operating point fell back to a transient, the
+       tail gate sat near 0 V and the held node drooped at up to 80 mV/s (slow, cold corners).
+       Entered from step bias, as the controller does, fast_hot drooped at up to 2.2 mV/s,
+       because the cascode gate's sample is pulled 65 mV low at the hold edge and leaks back.
+     - serious
+     - The bench enters hold from step bias, and a 5 pF MIM capacitor holds the cascode gate
+       (``doc/failures/lanca_ctrlamp-sampled-gates-droop.md``). It costs about 10 pA of noise.
+     - ``droop`` at fast_hot and row ``droop_slow_cold``, 8 samples each.
