@@ -92,7 +92,7 @@ test: all
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench once at the corner crossings; the table is in doc/crossings.md.
-CROSSING_BENCHES := settle ctrl_loop keeper_loop conveyor_loop integrator_loop mirror startup droop noise convert
+CROSSING_BENCHES := settle ctrl_loop keeper_loop conveyor_loop integrator_loop mirror startup bias_kick droop noise convert
 CROSSING_CORNERS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
 .PHONY: crossings
 crossings: all

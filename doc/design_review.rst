@@ -274,7 +274,8 @@ Findings of our own benches, not in the plan's review:
      - serious
      - MS2 40/0.5 in place of 10/0.5 holds ns near ground, so MS1 is off at every corner run
        (``doc/failures/lanca_bias-startup-release.md``).
-     - ``convert`` at the crossings (``make crossings``), and kick tests by hand.
+     - ``bias_kick``; rows ``bias_ring`` and ``bias_ring_high_supply``, and ``convert`` at the
+       crossings (``make crossings``).
    * - P7
      - The droop bench started the control amplifier in hold bias, where only the solver sets
        its sampled gates. In the samples whose operating point fell back to a transient, the

@@ -65,4 +65,16 @@ The row of our own at 1.9 V (bias_startup_high_supply) reads 1.73 and 9.9 us at 
 
 ## What the model and testbenches carry
 
-The model takes its parameters from DC block runs and the comparator's ramp, so it cannot carry an oscillation of the bias, and it should not. The guard belongs with the generator. The start-up testbench does not see an oscillation either, because it integrates with gear at 100 ns steps, which damps a 130 ns period numerically. Note that the first start-up runs that failed at ss_hv_cold (300 us) and ff_rc_high (not settled) came from the tree with 4/4 outputs, at exactly the two crossings where that generator oscillates in the kick test. We did not rerun that tree's start-up testbench, so the trapezoidal ringing recorded for them may have been this oscillation. The kick test was a hand run and has no row yet.
+The model takes its parameters from DC block runs and the comparator's ramp, so it cannot carry an oscillation of the bias, and it should not. The guard belongs with the generator. The start-up testbench does not see an oscillation either, because it integrates with gear at 100 ns steps, which damps a 130 ns period numerically. Note that the first start-up runs that failed at ss_hv_cold (300 us) and ff_rc_high (not settled) came from the tree with 4/4 outputs, at exactly the two crossings where that generator oscillates in the kick test. We did not rerun that tree's start-up testbench, so the trapezoidal ringing recorded for them may have been this oscillation.
+
+The kick test is now the testbench bias_kick, judged by the rows bias_ring at tt, slow_cold and fast_hot and bias_ring_high_supply at slow_cold with 1.9 V. It draws 100 nA for 20 ns out of vgp 1 us after the operating point, integrates trapezoidally at 1 ns steps and reads the largest swing of vgp back past its starting level over its first swing. The limit is 0.2. Note that the first swing also carries the kick's own dip, so with the old MS2 the figure read lower than the ring's own decay per half period (0.43 against about 0.5 at ff_rc_high). Runs of 23 December 2026 on the schematic gave these figures, the second column from a copy of the tree with MS2 put back to 10/0.5.
+
+| Corner | MS2 40/0.5 | MS2 10/0.5 |
+|---|---|---|
+| tt, slow_cold, fast_hot | 0 | 0 |
+| slow_cold at 1.9 V | 0 | 0.71 (damping 0.04, period 190 ns) |
+| ss_hv_cold | 0 | 0.44 (damping 0.18, period 244 ns) |
+| ff_rc_high | 0 | 0.43 (damping 0.20, period 244 ns) |
+| ff_lv_hot, ss_rc_low | 0 | not run |
+
+With MS2 40/0.5 vgp never crosses back after its first swing of 720 to 780 uV at any of these corners. The damping ratios in brackets come from the two lobes after the first swing alone, so they differ a little from the hand runs' fit over more peaks (0.057, 0.19 and 0.22).
