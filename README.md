@@ -74,7 +74,7 @@ The hold loop crosses at 1589, 1821 and 1767 Hz at tt, slow_cold and fast_hot wi
 
 ## Tools
 
-The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim and KLU, xschem, Magic, Netgen, KLayout (for the pictures), Icarus Verilog (with its VPI library for d_cosim), Yosys, the OpenROAD flow in `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of `signoff/lanca.limits.toml` (an exact copy of the locked limits) through the benches named in `signoff/lanca.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim and KLU, xschem, Magic, Netgen, KLayout (for the pictures), Icarus Verilog (with its VPI library for d_cosim), Yosys, the OpenROAD flow in `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet's curves), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of `signoff/lanca.limits.toml` (an exact copy of the locked limits) through the benches named in `signoff/lanca.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -83,6 +83,9 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 | `make` | Netlists the cells, compiles the controller for co-simulation and runs the whole-channel short conversion of 0.25 uA at the typical corner, printing its code |
 | `make test` | What CI runs: the script tests, the controller bench in Icarus and `signoff run` on every configuration in `signoff/`, then the pending list |
 | `signoff sim signoff/lanca.toml BENCH --corner tt` | One bench at one corner while designing |
+| `make plots` | Runs the benches behind the datasheet's curves at one corner each and draws `doc/img/*.png` |
+| `make pictures` | Pictures of the drawn cells from their GDS |
+| `make crossings` | Each block's shortest bench at the crossings of the corners (`doc/crossings.md`), outside CI |
 
 ## Continuous integration
 
