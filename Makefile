@@ -25,11 +25,12 @@ clean:
 
 # DRAWN CELLS
 # Magic runs each cell's script from the project's root. A script that stops early writes no GDS,
-# and the rule fails.
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+# and the rule fails. layout/drawing.tcl holds the drawing helpers that every cell script sources.
+# It is not a cell, and every drawing depends on it.
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/drawing.tcl,$(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1

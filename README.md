@@ -97,7 +97,7 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 |---|---|
 | `cells/` | Leaf cells, xschem schematics and symbols |
 | `spice/` | `lanca_adc.spice` and `lanca_channel.spice`, the levels above the cells |
-| `layout/` | Magic scripts of the drawn cells |
+| `layout/` | Magic scripts of the drawn cells and the drawing helpers they share (`drawing.tcl`) |
 | `model/` | Real-number model of the channel around the controller RTL, and its bench |
 | `rtl/` | The controller and its co-simulation wrapper |
 | `benches/` | ngspice benches, one per figure family |
