@@ -44,33 +44,36 @@ With `cal` set at reset and the electrode open, the controller calibrates both r
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone on 23 December 2026 (verdict of `signoff run signoff/lanca.toml`: SIGNOFF OPEN, 20 of 21 rows met, the 3 faults caught; the four drawn cells each end SIGNOFF PASS in their own configuration). The conveyor, mirror, hold path and keeper are simulated from their extracted layout (capacitance only, parallel fingers merged); every other cell from its schematic with estimated wire loads, which signoff labels "on the schematic". Rows from the model use parameters from block runs at the same corner. Rows that are not met are listed in `signoff/pending` with their best figure.
+Figures from the CI run of `.ci/run` on a clean clone on 23 December 2026. `signoff run` ended SIGNOFF PASS on every configuration: for `signoff/lanca.toml` all 25 rows met and the 4 faults caught, and the four drawn cells each pass in their own configuration. The conveyor, mirror, hold path and keeper are simulated from their extracted layout (capacitance only, parallel fingers merged), and every other cell from its schematic with estimated wire loads, which signoff labels "on the schematic". Rows from the model use parameters from block runs at the same corner. The datasheet (`doc/datasheet.md`) gives the same figures with their netlists and curves.
 
 | Row | Limit | Worst figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| noise_hold (.noise estimate of the hold state) | 400 pA | 366.4 pA | fast_hot | noise | met (stretch 250 pA missed) |
-| settling | 1 mV at 500 us | 0.233 mV | fast_hot | settle | met |
-| droop | 2 mV/s | 0.076 mV/s | fast_hot, 8 samples | droop | met |
+| noise_hold (.noise estimate of the hold state) | 400 pA | 322.2 pA | fast_hot | noise | met (stretch 250 pA missed) |
+| settling | 1 mV at 500 us | 0.2368 mV | fast_hot | settle | met |
+| droop | 2 mV/s | 0.1891 mV/s | fast_hot, 8 samples | droop | met |
 | mirror_linearity | 0.1% | 0.034% | fast_hot | mirror | met |
-| offset_residual | 1.5 nA | 53.1 nA (2 uA range within 1.0 nA) | fast_hot, 12 samples | offset (model) | missed |
-| offset_before_trim (reported) | | 170.8 nA | fast_hot, 12 samples | offset (model) | printed |
-| dynamic_range | 60 dB | 62.6 dB | fast_hot | dynrange (model) | met |
-| power | 130 uW | 127.9 uW | tt | power | met |
+| offset_residual | 1.5 nA | 1.154 nA (0.5 uA range within 0.58 nA) | fast_hot, 12 samples | offset (model) | met |
+| offset_before_trim (reported) | | 68.5 nA (0.5 uA range within 28.2 nA) | fast_hot, 12 samples | offset (model) | printed |
+| dynamic_range | 60 dB | 63.2 dB | fast_hot | dynrange (model) | met |
+| power | 130 uW | 125.3 uW | tt | power | met |
 | conversion | 2 counts | 0 (code 32) | every corner | convert | met |
 | range_2ua (our own row) | 2 counts | 0 (code 48) | every corner | convert_2ua | met |
 | cycle | 2 counts | 0 (code 32) | tt | cycle | met |
 | model_agreement | 2 counts | 0 | every corner | convert (model) | met |
-| control_amp_stability | 45 deg | 53.1 deg | fast_hot, 10 nF | ctrl_loop | met |
+| control_amp_stability | 45 deg | 54.9 deg | fast_hot, 10 nF | ctrl_loop | met |
 | conveyor_stability | 45 deg | 56.6 deg | fast_hot | conveyor_loop | met |
 | keeper_stability | 45 deg | 92.3 deg | fast_hot | keeper_loop | met |
 | integrator_stability | 45 deg | 60.7 deg | fast_hot | integrator_loop | met |
-| bias_startup | 100 us | 10.1 us | slow_cold, 1 ms ramp | startup | met |
-| t0_spread (reported) | | 0.52% | tt | records (model) | printed |
-| logic_bench, logic_reset | 0 | 0 | | logic (Icarus, RTL) | met |
+| bias_startup | 100 us | 10.3 us | slow_cold, 1 ms ramp | startup | met |
+| bias_startup_high_supply (our own row) | 100 us | 9.9 us | slow_cold at 1.9 V, 1 ms ramp | startup | met |
+| bias_ring, bias_ring_high_supply (our own rows) | 0.2 | 0 | every corner, slow_cold at 1.9 V | bias_kick | met |
+| droop_slow_cold (our own row) | 2 mV/s | 0.00005 mV/s | slow_cold, 8 samples | droop | met |
+| t0_spread (reported) | | 0.52% | slow_cold | records (model) | printed |
+| logic_bench, logic_reset | 0 | 0 | | logic (Icarus, RTL with the model) | met |
 | flow_routing | 0 | 0 | | flow (routed netlist) | met |
 | flow_setup, flow_hold | 0 ns | 29.28 ns, 0.212 ns | slow, fast | flow (routed netlist) | met |
 
-The hold loop crosses at 1589, 1821 and 1767 Hz at tt, slow_cold and fast_hot with 100 nF, and the stray on vhold is 4.5 to 7.1% of Chold (hand runs of ctrl_loop before CI). In a hand run of the cycle bench at tt on the same netlists the WE move at the step sink's turn-off was 0.29 mV and E at the sample -0.44344 V. The crossings of the corners, outside CI, are in `doc/crossings.md`; three cases there are still open.
+The hold loop crosses at 1617, 1850 and 1803 Hz at tt, slow_cold and fast_hot with 100 nF, and the stray on vhold is 5.0 to 7.5% of Chold (ctrl_loop, same run). The hold path's own stretch row, the sample pedestal, reads 16.2 uV at fast_hot against 15 uV. The crossings of the corners, outside CI, are in `doc/crossings.md`. The three cases found there are mended and kept as rows of our own.
 
 ## Tools
 
@@ -89,7 +92,7 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 
 ## Continuous integration
 
-`.ci/run` installs what the project uses and calls `make test`. The run of 23 December 2026 on 8 cores took 3023 s (50 minutes). The cycle bench sets that time: it needs about 48 minutes of CPU at tt, over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 7 minutes and up to 6 GB, most of it in the controller's transistor netlist, and the model's offset bench runs 36 times (12 samples at each corner).
+`.ci/run` installs what the project uses and calls `make test`. The run of 23 December 2026 on 8 cores took 3396 s (57 minutes). The cycle bench sets that time: it needs about 48 minutes of CPU at tt, over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 7 minutes and up to 6 GB, most of it in the controller's transistor netlist, the model's offset bench runs 36 times (12 samples at each corner) and once more for the trim fault, and the droop bench runs 8 samples at fast_hot and 8 at slow_cold.
 
 ## Layout of the repository
 
