@@ -13,6 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from scripts import mirror_inl, noise_window                            # noqa: E402
+from scripts.power_bench import read_table                              # noqa: E402
 
 SIZE = (6.4, 3.6)
 STEP_UP = 100e-6                        # tu of the settle bench
@@ -30,19 +31,6 @@ def run_folder(plots, bench, corner):
     if len(folders) != 1:
         raise ValueError(f"{bench}: {len(folders)} run folders at {corner} under {plots}, not one")
     return folders[0]
-
-
-def read_pairs(path, columns):
-    """wrdata table of time and value pairs; returns the scale and each value column."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: unreadable table ({error})") from error
-    if data.shape[1] != 2 * columns or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected {columns} time and value pairs on ten rows or more")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: the table holds a value that is not a number")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
 def settled_error_mv(time, value, step, span=3e-3):
@@ -106,7 +94,8 @@ def save(figure, path, source):
 
 
 def settle_plot(folder, path, label):
-    time, (working, reference) = read_pairs(folder / "settle.txt", 2)
+    time, values = read_table(folder / "settle.txt", 2)
+    working, reference = values.T
     value = working - reference
     figure, axis = pyplot().subplots(figsize=SIZE)
     for step, name in ((STEP_UP, "step up"), (STEP_DOWN, "step down")):
@@ -154,7 +143,8 @@ def transfer_plot(codes, path, label):
 
 
 def droop_plot(folder, path, label, start=1.2e-3, span=50e-3):
-    time, (held,) = read_pairs(folder / "droop.txt", 1)
+    time, values = read_table(folder / "droop.txt", 1)
+    held = values[:, 0]
     inside = (time >= start) & (time <= start + span)
     if np.count_nonzero(inside) < 10:
         raise ValueError("the droop record has too few points in its fit span")

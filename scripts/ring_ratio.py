@@ -6,21 +6,11 @@ import sys
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
 
-def read_record(path):
-    """wrdata writes time and value pairs; keep the first pair."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: unreadable table ({error})") from error
-    if data.shape[0] < 10 or data.shape[1] < 2 or data.shape[1] % 2:
-        raise ValueError(f"{path}: expected time/value pairs with at least 10 rows")
-    time, value = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data[:, :2])):
-        raise ValueError(f"{path}: values that are not numbers")
-    if not np.all(np.diff(time) > 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return time, value
+from scripts.droop_rate import read_record                               # noqa: E402
 
 
 def ring_ratio(time, value, kick, floor=0.01, resolution=1e-6, decayed=0.05):

@@ -44,20 +44,6 @@ def test_model_code_reads_one_signed_code_and_refuses_none_or_two():
         plots.model_code("model_code = 1\nmodel_code = 2\n")
 
 
-def test_read_pairs_reads_time_value_pairs_and_refuses_a_garbled_table(tmp_path):
-    path = tmp_path / "record.txt"
-    path.write_text("".join(f"{k:e} {2 * k:e} {k:e} {-k:e}\n" for k in range(12)))
-    time, (first, second) = plots.read_pairs(path, 2)
-    assert time[3] == 3 and first[3] == 6 and second[3] == -3
-    with pytest.raises(ValueError):
-        plots.read_pairs(path, 1)
-    path.write_text("1 2 3\nx y z\n")
-    with pytest.raises(ValueError):
-        plots.read_pairs(path, 2)
-    with pytest.raises(ValueError):
-        plots.read_pairs(tmp_path / "missing.txt", 2)
-
-
 def test_run_folder_wants_exactly_one_run(tmp_path):
     with pytest.raises(ValueError):
         plots.run_folder(tmp_path, "settle", "tt")
