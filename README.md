@@ -92,7 +92,7 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 
 ## Continuous integration
 
-`.ci/run` installs what the project uses and calls `make test`. The run of 23 December 2026 on 8 cores took 3581 s (60 minutes). The cycle bench sets that time: it needs about 48 minutes of CPU at tt, over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 7 minutes and up to 6 GB, most of it in the controller's transistor netlist, the model's offset bench runs 36 times (12 samples at each corner) and once more for the trim fault, and the droop bench runs 8 samples at fast_hot and 8 at slow_cold.
+`.ci/run` installs what the project uses and calls `make test`. The run of 23 December 2026 on 8 cores took 3114 s (52 minutes). The cycle bench sets that time: it needs about 48 minutes of CPU at tt, over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 7 minutes and up to 6 GB, most of it in the controller's transistor netlist, the model's offset bench runs 36 times (12 samples at each corner) and once more for the trim fault, and the droop bench runs 8 samples at fast_hot and 8 at slow_cold.
 
 ## Layout of the repository
 
