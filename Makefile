@@ -88,6 +88,8 @@ test: all
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
 	done; \
+	echo "Verdicts, and every failed check and item, of each configuration:"; \
+	grep -hE '^(SIGNOFF|FAIL|ERROR) |^[[:space:]]+fail ' build/signoff-*.log; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

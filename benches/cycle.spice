@@ -39,9 +39,12 @@ riref iref 0 10g
 * node is given its tracked value.
 .ic v(xchan.vhold)=0.65
 
-* KLU is a fifth faster than the sparse solver here. The step is capped at half a clock period.
+* KLU is a fifth faster than the sparse solver here. The step is capped at 25 ns, under the
+* controller's 30 ns output delay: d_cosim then always hands an output over within the step that
+* carried its input, and never cuts back an accepted step, whose retry could move a crossing to
+* before a time Icarus has already reached. A 50 ns cap took as long.
 .options klu
-.tran 5n 1.14m 0 50n
+.tran 5n 1.14m 0 25n
 
 .control
 set wr_singlescale

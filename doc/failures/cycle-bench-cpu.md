@@ -30,3 +30,21 @@ The power bench showed that an entry at a step finds no DC operating point (gmin
 ## Extracted core and the controller's output delay
 
 With the drawn cells simulated from Magic's extraction, every finger a transistor, the cycle bench ran past 56 minutes and was stopped. With the parallel fingers merged (`doc/failures/extracted-core-cpu.md`) it took 41.6 minutes, but d_cosim reported three time reversals at 250.2 us, the step sink's turn-off, which void the run. The step that carried the controller's output there ran more than the 10 ns output delay past its input. The controller model's outputs now leave 30 ns after their input, still under a third of a count. The convert and convert_2ua benches read the same codes with it (32 and 48 at every corner).
+
+## Step cap under the controller's output delay
+
+A CI run on another machine ended SIGNOFF FAIL for `signoff/lanca.toml` at its spec check, after 2902 s, while the same commit passed three times here. The part of that log that was kept names neither the row nor the run, so the cause was not seen. The CI log now ends with every failed check and item of each configuration.
+
+The cycle bench was the one run left open to d_cosim's cut-back. d_cosim replays an input when ngspice accepts the step that carried it, and if the controller answers more than its output delay (30 ns) before the end of that step, it cuts the accepted step back; the retried step can move a crossing to before the time Icarus has reached, which voids the run. The convert and power benches step at most 5 ns, but the cycle bench allowed 50 ns. With the step capped at 25 ns the cut-back cannot happen.
+
+Hand runs with `signoff sim signoff/lanca.toml cycle --corner tt` (two at once on 8 cores), and a whole `signoff run --only spec -j 6` of the old bench with glibc's FMA and AVX paths turned off (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX`, so the last bits of exp and log differ as on another processor):
+
+| Run | Step cap | Output delay | Accepted points | Time | Code |
+|---|---|---|---|---|---|
+| CI run here, 23 December 2026 | 50 ns | 30 ns | 178,673 | 2460 s | 32 |
+| whole spec run, other libm paths | 50 ns | 30 ns | 173,953 | 2605 s | 32 |
+| hand run | 50 ns | 55 ns | 158,282 | 2198 s | 32 |
+| hand run | 25 ns | 30 ns | 175,122 | 2423 s | 32 |
+| hand run, other libm paths | 25 ns | 30 ns | 173,966 | 2491 s | 32 |
+
+The other libm paths changed the step sequence (4,700 fewer points) but not the code, and no run reported a time reversal, so the failure was not reproduced here. A 55 ns delay would also close the cut-back, with fewer points, but it moves every control past the next falling clock edge and the first code's valid flag 1.6 us later; the 25 ns cap keeps the 30 ns delay at no cost in time. No tolerance was changed.
