@@ -84,7 +84,7 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the cells, compiles the controller for co-simulation and runs the whole-channel short conversion of 0.25 uA at the typical corner, printing its code |
-| `make test` | What CI runs: the script tests, the controller bench in Icarus and `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | What CI runs: the script tests, the controller bench in Icarus and `signoff run` on every configuration in `signoff/`, then each configuration's verdict with every failed check and item, and the pending list |
 | `signoff sim signoff/lanca.toml BENCH --corner tt` | One bench at one corner while designing |
 | `make plots` | Runs the benches behind the datasheet's curves at one corner each and draws `doc/img/*.png` |
 | `make pictures` | Pictures of the drawn cells from their GDS |
@@ -92,7 +92,7 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 
 ## Continuous integration
 
-`.ci/run` installs what the project uses and calls `make test`. The run of 23 December 2026 on 8 cores took 3114 s (52 minutes). The cycle bench sets that time: it needs about 48 minutes of CPU at tt, over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 7 minutes and up to 6 GB, most of it in the controller's transistor netlist, the model's offset bench runs 36 times (12 samples at each corner) and once more for the trim fault, and the droop bench runs 8 samples at fast_hot and 8 at slow_cold.
+`.ci/run` installs what the project uses and calls `make test`, whose log ends with each configuration's verdict and every failed check and item. The run of 23 December 2026 on 8 cores took 2986 s (50 minutes). The cycle bench sets that time: it took 39 minutes at tt in that run (39 to 48 minutes over our runs), over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 11 minutes and up to 6 GB, most of it in the controller's transistor netlist, the model's offset bench runs 36 times (12 samples at each corner) and once more for the trim fault, and the droop bench runs 8 samples at fast_hot and 8 at slow_cold.
 
 ## Layout of the repository
 

@@ -70,7 +70,7 @@ With `cal` set at reset and the electrode open, the controller calibrates both r
 
 ## Performance
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 23 December 2026, which ended SIGNOFF PASS on every configuration in 3114 s. Each row is judged at tt, slow_cold and fast_hot unless the corner column says otherwise, and the worst corner is given. "Extracted" means that the conveyor, mirror, hold path and keeper were simulated from their extracted layout (capacitance only, parallel fingers merged) wherever the bench contains them, and the other cells from their schematics with estimated wire loads. Model rows run the real-number model with parameters from block runs at the same corner and sample.
+The figures below come from the CI run of `.ci/run` on a clean clone on 23 December 2026, which ended SIGNOFF PASS on every configuration in 2986 s. Each row is judged at tt, slow_cold and fast_hot unless the corner column says otherwise, and the worst corner is given. "Extracted" means that the conveyor, mirror, hold path and keeper were simulated from their extracted layout (capacitance only, parallel fingers merged) wherever the bench contains them, and the other cells from their schematics with estimated wire loads. Model rows run the real-number model with parameters from block runs at the same corner and sample.
 
 | Row | Limit | Worst figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|

@@ -46,5 +46,6 @@ Hand runs with `signoff sim signoff/lanca.toml cycle --corner tt` (two at once o
 | hand run | 50 ns | 55 ns | 158,282 | 2198 s | 32 |
 | hand run | 25 ns | 30 ns | 175,122 | 2423 s | 32 |
 | hand run, other libm paths | 25 ns | 30 ns | 173,966 | 2491 s | 32 |
+| CI run here with the 25 ns cap, 23 December 2026 | 25 ns | 30 ns | 166,299 | 2351 s | 32 |
 
 The other libm paths changed the step sequence (4,700 fewer points) but not the code, and no run reported a time reversal, so the failure was not reproduced here. A 55 ns delay would also close the cut-back, with fewer points, but it moves every control past the next falling clock edge and the first code's valid flag 1.6 us later; the 25 ns cap keeps the 30 ns delay at no cost in time. No tolerance was changed.
