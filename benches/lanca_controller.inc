@@ -28,7 +28,7 @@ actrl [d_clk d_rst d_e1 d_e0 d_run d_cal d_short d_range d_comp]
 * time step that ngspice has already accepted whenever the step ran past the input, and the retried
 * step can move a crossing earlier than a time Icarus has already reached. 10 ns was too short for
 * the extracted core at the step sink's turn-off. A step longer than this delay is cut back all the
-* same, so every bench caps its step below it (convert and power at 5 ns, cycle at 25 ns).
+* same, so every bench caps its step below it (convert and power at their 5 ns print step, cycle at 25 ns).
 .model lanca_ctrl_icarus d_cosim simulation="ivlng" delay=30n
 + sim_args=["$ROOT/build/ctrl/lanca_ctrl_cosim.vvp"]
 
