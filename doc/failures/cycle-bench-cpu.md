@@ -33,7 +33,7 @@ With the drawn cells simulated from Magic's extraction, every finger a transisto
 
 ## Step cap under the controller's output delay
 
-The project's CI run of commit "CI time of the last clean-clone run (documents only)" ended SIGNOFF FAIL for `signoff/lanca.toml` at its spec check, after 2902 s, while the same code passed three clean-clone runs here. The part of that log that was kept names neither the row nor the run, so the cause was not seen. The CI log now ends with every failed check and item of each configuration.
+The project's CI run of the commit before the step cap (the second one named "CI time of the last clean-clone run (documents only)") ended SIGNOFF FAIL for `signoff/lanca.toml` at its spec check, after 2902 s, while the same code passed three clean-clone runs here. The part of that log that was kept names neither the row nor the run, so the cause was not seen. The CI log now ends with every failed check and item of each configuration.
 
 The cycle bench was the one run left open to d_cosim's cut-back. d_cosim replays an input when ngspice accepts the step that carried it, and if the controller answers more than its output delay (30 ns) before the end of that step, it cuts the accepted step back; the retried step can move a crossing to before the time Icarus has reached, which voids the run. The convert and power benches set no cap, and ngspice holds their step to the 5 ns print step (their logs hold at least one point each 5 ns), but the cycle bench allowed 50 ns. With the step capped at 25 ns the cut-back cannot happen, as we read d_cosim's source (ngspice's `cfunc.mod`): an input is replayed at the end of the step that carried it, so the controller's answer is never more than one step old.
 
