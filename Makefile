@@ -78,6 +78,18 @@ build/ctrl/lanca_ctrl_cosim.vvp: rtl/lanca_ctrl_cosim.sv $(RTL)
 ctrl: build/ctrl/lanca_ctrl_cosim.vvp
 all: ctrl
 
+# CONTROLS OF THE IDLE-STEP BENCH
+# The controller runs inside the model through one cycle, and its trace becomes the bench's sources.
+build/bench/idle_step_controls.inc: benches/idle_step_trace.sv model/lanca_model.sv $(RTL) scripts/idle_step_controls.py
+	@mkdir -p build/bench
+	iverilog -g2012 -Wall -s idle_step_trace -o build/bench/idle_step_trace.vvp benches/idle_step_trace.sv model/lanca_model.sv $(RTL)
+	vvp -n build/bench/idle_step_trace.vvp > build/bench/idle_step_trace.txt
+	python3 scripts/idle_step_controls.py build/bench/idle_step_trace.txt $@
+
+.PHONY: bench_controls
+bench_controls: build/bench/idle_step_controls.inc
+all: bench_controls
+
 # WHAT CI RUNS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all

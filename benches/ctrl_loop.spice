@@ -104,11 +104,11 @@ let cdl_value = @cdl[capacitance]
 * settle_track  hold bias, tracking, bypass closed
 * settle_hold   hold bias, holding, bypass closed
 * hold          hold bias, holding, bypass open, WE on the regulated cascode alone
-* idle          idle bias, holding, bypass closed, mirror and ADC off
+* idle          idle bias, tracking, bypass closed, mirror and ADC off
 * With the electrode open, step bias is taken as in calibration (tracking, bypass open).
 compose amp_step_level values 1 1 0 0 0 0 1 0 0
 compose amp_hold_level values 0 0 1 1 1 0 0 1 0
-compose track_level values 1 1 1 0 0 0 1 0 0
+compose track_level values 1 1 1 0 0 1 1 0 1
 compose byp_level values 1 1 1 1 0 1 0 0 1
 compose sink_level values 1 0 0 0 0 0 0 0 0
 compose adc_level values 1 1 1 1 1 0 1 1 0

@@ -40,8 +40,7 @@ actrl [d_clk d_rst d_e1 d_e0 d_run d_cal d_short d_range d_comp]
 * so the first analog solve then sees every preset control high rather than every control low, where
 * nothing holds WE against the cell current and slow_cold needed the transient fallback.
 .param p_conv={(1 - entry1) * entry0}
-.param p_idle={entry1 * (1 - entry0)}
-vp_track   pa_track   0 pwl(0 {(p_conv + p_idle) * vdd} 200n {(p_conv + p_idle) * vdd} 201n {vdd})
+vp_track   pa_track   0 pwl(0 {p_conv * vdd} 200n {p_conv * vdd} 201n {vdd})
 vp_byp     pa_byp     0 pwl(0 {p_conv * vdd} 200n {p_conv * vdd} 201n {vdd})
 vp_hold    pa_hold    0 pwl(0 {(1 - p_conv) * vdd} 200n {(1 - p_conv) * vdd} 201n {vdd})
 vp_one     pa_one     0 pwl(0 0 200n 0 201n {vdd})

@@ -23,13 +23,13 @@ rv2 v2s v2 1k
 
 * CONTROLS
 * Each step: step bias and step sink at 0, sink off at 250 us, hold bias at 550 us, sample at 700 us,
-* release at 800 us. Idle, with the bypass closed, from 3.5 ms until the next step.
+* release at 800 us. Idle, with the bypass closed and the setpoint tracked, from 3.5 ms until the next step.
 vsel sela 0 pwl 0 0 {tu} 0 {tu+edge} {vdd} {td} {vdd} {td+edge} 0
 vstep stepa 0 pwl 0 0 {tu} 0 {tu+edge} {vdd} {tu+550u} {vdd} {tu+550u+edge} 0
 + {td} 0 {td+edge} {vdd} {td+550u} {vdd} {td+550u+edge} 0
 vhold holda 0 pwl 0 0 {tu+550u} 0 {tu+550u+edge} {vdd} {tu+3.5m} {vdd} {tu+3.5m+edge} 0
 + {td+550u} 0 {td+550u+edge} {vdd}
-vtrack tracka 0 pwl 0 {vdd} {tu+700u} {vdd} {tu+700u+edge} 0 {td} 0 {td+edge} {vdd}
+vtrack tracka 0 pwl 0 {vdd} {tu+700u} {vdd} {tu+700u+edge} 0 {tu+3.5m} 0 {tu+3.5m+edge} {vdd}
 + {td+700u} {vdd} {td+700u+edge} 0
 vbyp bypa 0 pwl 0 {vdd} {tu+800u} {vdd} {tu+800u+edge} 0 {tu+3.5m} 0 {tu+3.5m+edge} {vdd}
 + {td+800u} {vdd} {td+800u+edge} 0

@@ -286,3 +286,9 @@ Findings of our own benches, not in the plan's review:
      - The bench enters hold from step bias, and a 5 pF MIM capacitor holds the cascode gate
        (``doc/failures/lanca_ctrlamp-sampled-gates-droop.md``). It costs about 10 pA of noise.
      - ``droop`` at fast_hot and row ``droop_slow_cold``, 8 samples each.
+   * - P8
+     - Entering idle, the input pair's channel charge moved the held node by 27 to 43 mV, and
+       the cell followed it, so the next step missed 200 mV by as much.
+     - serious
+     - The controller tracks the setpoint in idle.
+     - Row ``idle_step``.

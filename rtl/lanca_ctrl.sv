@@ -375,7 +375,6 @@ module lanca_ctrl (
                     byp      = 1'b0;
                     adc_en   = 1'b1;
                 end
-                E_IDLE: ;
                 default: track = 1'b1;
             endcase
         end else if (mode == M_CAL) begin
@@ -387,7 +386,9 @@ module lanca_ctrl (
             conv_step = t < T_SINK_OFF;
             amp_step  = t < T_HOLD_BIAS;
             amp_hold  = (t >= T_HOLD_BIAS) && !idle_phase;
-            track     = t < T_SAMPLE;
+            // In idle the setpoint drives vhold again. Held, the node would take the input pair's channel
+            // charge when the tail drops to idle bias, and the cell would follow it for the whole idle.
+            track     = (t < T_SAMPLE) || idle_phase;
             byp       = (t < T_RELEASE) || idle_phase;
             adc_en    = !idle_phase;
         end

@@ -229,8 +229,8 @@ def entry_deck(phase, header_path, netlist_path, digital_text):
              f".param entry1={entry1} entry0={entry0} run=0 cal=0 short_conv=1 range=0",
              f".param trst={RESET_RELEASE:g}", digital_text, CHANNEL]
     saved = "i(vsup)"
-    # The hold capacitor floats in the convert and idle presets, so its value is given. The step preset tracks V1,
-    # but its operating point converges only with the same help.
+    # The hold capacitor floats in the convert preset, so its value is given. The step and idle presets track V1,
+    # but their operating point converges only with the same help.
     lines.append(".ic v(xchan.vhold)=0.65")
     if phase == "convert":
         saved += " v(c_inten) v(c_ref_pos) v(c_ref_neg)"
@@ -245,7 +245,7 @@ CONTROLLER_STATES = {"count": (1, 1), "convert": (0, 1), "gated": (1, 0)}
 EXPECTED = {
     "count": {"sel": 1, "track": 1, "byp": 1, "amp_step": 1, "amp_hold": 0, "conv_step": 1, "adc_en": 1},
     "convert": {"track": 0, "byp": 0, "amp_step": 0, "amp_hold": 1, "adc_en": 1, "rst_int": 1, "inten": 0},
-    "gated": {"track": 0, "byp": 1, "amp_step": 0, "amp_hold": 0, "adc_en": 0, "inten": 0},
+    "gated": {"track": 1, "byp": 1, "amp_step": 0, "amp_hold": 0, "adc_en": 0, "inten": 0},
 }
 CHECKED = sorted({name for levels in EXPECTED.values() for name in levels})
 CONTROLLER_RELEASE = 80e-9

@@ -114,7 +114,7 @@ module tb_lanca_ctrl;
     endtask
 
     task automatic idle_controls(input string what);
-        check(byp && !adc_en && !amp_step && !amp_hold && !track && !conv_step && keep && bias_en
+        check(byp && !adc_en && !amp_step && !amp_hold && track && !conv_step && keep && bias_en
               && rst_int && !inten && !ref_pos && !ref_neg, {what, ": idle controls"});
     endtask
 

@@ -34,7 +34,7 @@ The control amplifier is a two-stage amplifier with a class-AB output and step, 
 | settle | 550 to 800 us | hold bias | holds from 700 us, bypass closed | as above |
 | release | 800 us | hold bias | holds, bypass opens | regulated cascode alone holds WE |
 | convert | from 1.1 ms, 24 frames of 412.5 us | hold bias | holds, keeper on | 24 conversions |
-| idle | to 100 ms | idle bias | holds, bypass closed | ADC off, clock gated to clk/256 |
+| idle | to 100 ms | idle bias | tracks the last setpoint again, bypass closed | ADC off, clock gated to clk/256 |
 
 A conversion frame is 2112 counts of the 5.12 MHz clock: 16 counts of integrator reset, 1024 counts of integration (64 in the short mode), 16 counts for the sign decision and at most 1056 counts of deintegration. The code is 11-bit two's complement with full scale at Iref, clamped at ±1023 with `over_range`.
 

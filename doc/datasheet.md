@@ -62,9 +62,9 @@ One cycle lasts 100 ms and alternates its step direction. Times are counted in t
 | settle | 550 to 800 us | hold bias | holds from 700 us, bypass closed | as above |
 | release | 800 us | hold bias | holds, bypass opens | regulated cascode alone holds WE |
 | convert | from 1.1 ms, 24 frames of 412.5 us | hold bias | holds, keeper on | 24 conversions |
-| idle | to 100 ms | idle bias | holds, bypass closed | ADC off, clock gated to clk/256 |
+| idle | to 100 ms | idle bias | tracks the last setpoint again, bypass closed | ADC off, clock gated to clk/256 |
 
-A conversion frame is 2112 counts: 16 counts of integrator reset, 1024 counts of integration (64 in the short mode), 16 counts for the sign decision and at most 1056 counts of deintegration with the opposite reference. Full scale is Iref at the ADC, so one count of a full conversion is 0.49 nA on the 0.5 uA range and 1.95 nA on the 2 uA range. The code is clamped at ±1023 with `over_range` set. A range change requested during the cycle takes effect in the next idle.
+A conversion frame is 2112 counts: 16 counts of integrator reset, 1024 counts of integration (64 in the short mode), 16 counts for the sign decision and at most 1056 counts of deintegration with the opposite reference. Full scale is Iref at the ADC, so one count of a full conversion is 0.49 nA on the 0.5 uA range and 1.95 nA on the 2 uA range. The code is clamped at ±1023 with `over_range` set. A range change requested during the cycle takes effect in the next idle. V1 and V2 must stay at their setpoints through the idle, because the hold path tracks the last one there.
 
 With `cal` set at reset and the electrode open, the controller calibrates both ranges before the cycle starts. The trim search runs on the 0.5 uA range with six binary decisions and a comparison with the two neighbouring codes, each averaging 16 full conversions. The trim array adds 1 nA a step into WE against a fixed sink of about 33 nA. The code found stays in place on both ranges. The controller then averages 64 zero-input conversions on the 2 uA range, keeps the mean in quarter counts and subtracts it from every code of that range. The calibration takes about 87 ms.
 

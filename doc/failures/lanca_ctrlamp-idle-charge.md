@@ -8,4 +8,17 @@ The ctrl_loop testbench keeps 0.25 uA of redox current in the cell in idle, and 
 
 ## Charge on the held node at the change to idle
 
-When the tail current falls, the pair's gate charge falls with it, and that charge goes onto the held node. In the settle testbench at tt vhold rises by 36 mV when idle starts, and RE then follows it with the idle loop's time constant of a few milliseconds. The first cut moved vhold by 3.0 mV here. The held value is only used again after the next step, which resamples it, so we have left it. If a later change ever returns from idle to hold without tracking, these 36 mV will appear at the cell.
+When the tail current falls, the pair's gate charge falls with it, and that charge goes onto the held node. In the settle testbench at tt vhold rose by 36 mV when idle started, and RE then followed it with the idle loop's time constant of a few milliseconds. The first cut moved vhold by 3.0 mV here. We first left it, because the next step resamples the held value.
+
+That reasoning missed the cell itself. It follows vhold through the whole idle, so every step of a running cycle started from the moved potential. The idle_step testbench runs the whole channel with the controls that lanca_ctrl drives (traced from the RTL inside the model) through a cycle of conversions, 20 ms of idle and the next step, with the conveyor, mirror, hold path and keeper from their extracted layout and the other cells from their schematics. Before the fix it gave:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| cell move in idle (mV) | 33.2 | 26.6 | 43.1 |
+| step after the idle, distance from 200 mV (mV) | 33.4 | 26.8 | 43.2 |
+
+The step itself settled, so the error lay in where each step started. Closing the bypass and turning the converter off move the cell by under 0.03 mV, and the settle testbench had stepped 0.5 ms into its idle, before RE had followed far.
+
+## Fix
+
+The controller now raises `track` in idle, so the setpoint of the last step drives vhold through the tri-switch for the whole idle and takes up the pair's charge. The idle entry's reset preset tracks as well. The sample onto Chold, the keeper and the three bias levels are unchanged. In the idle_step testbench the cell then moves by -0.23, -0.09 and -0.51 mV in the idle, and the next step is 0.07, 0.05 and 0.36 mV from 200 mV at tt, slow_cold and fast_hot (row idle_step, at most 2 mV).
