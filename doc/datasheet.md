@@ -68,6 +68,8 @@ A conversion frame is 2112 counts: 16 counts of integrator reset, 1024 counts of
 
 With `cal` set at reset and the electrode open, the controller calibrates both ranges before the cycle starts. The trim search runs on the 0.5 uA range with six binary decisions and a comparison with the two neighbouring codes, each averaging 16 full conversions. The trim array adds 1 nA a step into WE against a fixed sink of about 33 nA. The code found stays in place on both ranges. The controller then averages 64 zero-input conversions on the 2 uA range, keeps the mean in quarter counts and subtracts it from every code of that range. The calibration takes about 87 ms.
 
+Without `cal`, the cycle starts as soon as `rst_n` is released, while the idle bias is still bringing the cell to V1 after power-up. Keep `rst_n` low until the cell has reached V1, or discard the first cycle.
+
 ## Performance
 
 The figures below come from the CI run of `.ci/run` on a clean clone on 23 December 2026, which ended SIGNOFF PASS on every configuration in 2986 s. Each row is judged at tt, slow_cold and fast_hot unless the corner column says otherwise, and the worst corner is given. "Extracted" means that the conveyor, mirror, hold path and keeper were simulated from their extracted layout (capacitance only, parallel fingers merged) wherever the bench contains them, and the other cells from their schematics with estimated wire loads. Model rows run the real-number model with parameters from block runs at the same corner and sample.
