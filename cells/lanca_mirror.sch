@@ -133,23 +133,23 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l24D lab=vc}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l24G lab=nb}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l24S lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l24B lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=Mcb0 L=8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=Mcb0 L=12 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l25D lab=vc}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l25G lab=vc}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l25S lab=vdd}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l25B lab=vdd}
-T {one unit at 1 uA: vc low enough for mirror Vsd at fast_hot} 440 1240 0 0 0.2 0.2 {}
+T {1/12 at 1 uA: vdd - vc 1.04 to 1.23 V, room for the 16/64 units at every corner} 440 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=Mcoff L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l28D lab=vc}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l28G lab=en}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l28S lab=vdd}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l28B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=Msw_vcr L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1230 0 0 {name=l29D lab=vc}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l29G lab=rangeb}
-C {devices/lab_pin.sym} 2020 1170 0 0 {name=l29S lab=vcr}
-C {devices/lab_pin.sym} 2020 1200 0 0 {name=l29B lab=vdd}
-T {range 1 input units off at cascode and gate} 2040 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=Msw_vcr L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l29D lab=vc}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l29G lab=range}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l29S lab=vcr}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l29B lab=vss}
+T {range 1 input units off at cascode and gate. NMOS 1/0.5, because vc falls to 0.47 V at slow_cold} 2040 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Moff_vcr L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l30D lab=vcr}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l30G lab=range}
@@ -161,54 +161,27 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l31G lab=en}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l31S lab=vdd}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l31B lab=vdd}
 T {idle: M1 current from this switch} 440 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=Mm0 L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1530 0 0 {name=l32D lab=a0}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l32G lab=min}
-C {devices/lab_pin.sym} 820 1470 0 0 {name=l32S lab=vdd}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l32B lab=vdd}
-T {unit 16/16 LVT: L 16u for 1/f noise, 256 um2 for matching} 840 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=Mc0 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l33D lab=min}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l33G lab=vc}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l33S lab=a0}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l33B lab=vdd}
 T {low-voltage cascode} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=Mm1 L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1530 0 0 {name=l34D lab=a1}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l34G lab=gr}
-C {devices/lab_pin.sym} 1620 1470 0 0 {name=l34S lab=vdd}
-C {devices/lab_pin.sym} 1620 1500 0 0 {name=l34B lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=Mc1 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l35D lab=min}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l35G lab=vcr}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l35S lab=a1}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l35B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=Mm2 L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l36D lab=a2}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l36G lab=gr}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l36S lab=vdd}
-C {devices/lab_pin.sym} 20 1800 0 0 {name=l36B lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=Mc2 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l37D lab=min}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l37G lab=vcr}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l37S lab=a2}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l37B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=Mm3 L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1830 0 0 {name=l38D lab=a3}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l38G lab=gr}
-C {devices/lab_pin.sym} 820 1770 0 0 {name=l38S lab=vdd}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l38B lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=Mc3 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l39D lab=min}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l39G lab=vcr}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l39S lab=a3}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l39B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=Mmo L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1830 0 0 {name=l40D lab=ao}
-C {devices/lab_pin.sym} 1580 1800 0 0 {name=l40G lab=min}
-C {devices/lab_pin.sym} 1620 1770 0 0 {name=l40S lab=vdd}
-C {devices/lab_pin.sym} 1620 1800 0 0 {name=l40B lab=vdd}
-T {output unit} 1640 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=Mco L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1830 0 0 {name=l41D lab=out}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l41G lab=vc}
@@ -273,12 +246,12 @@ C {devices/lab_pin.sym} 1180 2700 0 0 {name=l54G lab=vpc}
 C {devices/lab_pin.sym} 1220 2730 0 0 {name=l54S lab=pd}
 C {devices/lab_pin.sym} 1220 2700 0 0 {name=l54B lab=vss}
 T {pedestal cascode 4/1 LVT: 0.37 V across it at slow_cold} 1240 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2700 0 0 {name=Mpbp L=8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2700 0 0 {name=Mpbp L=12 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2730 0 0 {name=l55D lab=vpc}
 C {devices/lab_pin.sym} 1580 2700 0 0 {name=l55G lab=vc}
 C {devices/lab_pin.sym} 1620 2670 0 0 {name=l55S lab=vdd}
 C {devices/lab_pin.sym} 1620 2700 0 0 {name=l55B lab=vdd}
-T {copy of Mcb0: 1 uA into the stack} 1640 2740 0 0 0.2 0.2 {}
+T {1/12 copy of Mcb0: 1 uA into the stack} 1640 2740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=Mpu L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 0 {name=l56D lab=vpc}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l56G lab=vpc}
@@ -291,3 +264,108 @@ C {devices/lab_pin.sym} 380 3000 0 0 {name=l57G lab=pl}
 C {devices/lab_pin.sym} 420 3030 0 0 {name=l57S lab=vss}
 C {devices/lab_pin.sym} 420 3000 0 0 {name=l57B lab=vss}
 T {one conveyor aux unit 40/5 at 1 uA: pd follows WE, like the bias sink drain} 440 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=Mm0a L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3330 0 0 {name=lmm0aD lab=a0}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=lmm0aG lab=min}
+C {devices/lab_pin.sym} 20 3270 0 0 {name=lmm0aS lab=s0a}
+C {devices/lab_pin.sym} 20 3300 0 0 {name=lmm0aB lab=vdd}
+T {unit, four 16/16 LVT in series (16/64): L 64u keeps the mismatch bend small} 40 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=Mm0b L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3630 0 0 {name=lmm0bD lab=s0a}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=lmm0bG lab=min}
+C {devices/lab_pin.sym} 20 3570 0 0 {name=lmm0bS lab=s0b}
+C {devices/lab_pin.sym} 20 3600 0 0 {name=lmm0bB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3900 0 0 {name=Mm0c L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3930 0 0 {name=lmm0cD lab=s0b}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=lmm0cG lab=min}
+C {devices/lab_pin.sym} 20 3870 0 0 {name=lmm0cS lab=s0c}
+C {devices/lab_pin.sym} 20 3900 0 0 {name=lmm0cB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4200 0 0 {name=Mm0d L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4230 0 0 {name=lmm0dD lab=s0c}
+C {devices/lab_pin.sym} -20 4200 0 0 {name=lmm0dG lab=min}
+C {devices/lab_pin.sym} 20 4170 0 0 {name=lmm0dS lab=vdd}
+C {devices/lab_pin.sym} 20 4200 0 0 {name=lmm0dB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3300 0 0 {name=Mm1a L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 3330 0 0 {name=lmm1aD lab=a1}
+C {devices/lab_pin.sym} 380 3300 0 0 {name=lmm1aG lab=gr}
+C {devices/lab_pin.sym} 420 3270 0 0 {name=lmm1aS lab=s1a}
+C {devices/lab_pin.sym} 420 3300 0 0 {name=lmm1aB lab=vdd}
+T {range 1 input unit, four 16/16 LVT in series} 440 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3600 0 0 {name=Mm1b L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 3630 0 0 {name=lmm1bD lab=s1a}
+C {devices/lab_pin.sym} 380 3600 0 0 {name=lmm1bG lab=gr}
+C {devices/lab_pin.sym} 420 3570 0 0 {name=lmm1bS lab=s1b}
+C {devices/lab_pin.sym} 420 3600 0 0 {name=lmm1bB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3900 0 0 {name=Mm1c L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 3930 0 0 {name=lmm1cD lab=s1b}
+C {devices/lab_pin.sym} 380 3900 0 0 {name=lmm1cG lab=gr}
+C {devices/lab_pin.sym} 420 3870 0 0 {name=lmm1cS lab=s1c}
+C {devices/lab_pin.sym} 420 3900 0 0 {name=lmm1cB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 4200 0 0 {name=Mm1d L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 4230 0 0 {name=lmm1dD lab=s1c}
+C {devices/lab_pin.sym} 380 4200 0 0 {name=lmm1dG lab=gr}
+C {devices/lab_pin.sym} 420 4170 0 0 {name=lmm1dS lab=vdd}
+C {devices/lab_pin.sym} 420 4200 0 0 {name=lmm1dB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3300 0 0 {name=Mm2a L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 3330 0 0 {name=lmm2aD lab=a2}
+C {devices/lab_pin.sym} 780 3300 0 0 {name=lmm2aG lab=gr}
+C {devices/lab_pin.sym} 820 3270 0 0 {name=lmm2aS lab=s2a}
+C {devices/lab_pin.sym} 820 3300 0 0 {name=lmm2aB lab=vdd}
+T {range 1 input unit, four 16/16 LVT in series} 840 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3600 0 0 {name=Mm2b L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 3630 0 0 {name=lmm2bD lab=s2a}
+C {devices/lab_pin.sym} 780 3600 0 0 {name=lmm2bG lab=gr}
+C {devices/lab_pin.sym} 820 3570 0 0 {name=lmm2bS lab=s2b}
+C {devices/lab_pin.sym} 820 3600 0 0 {name=lmm2bB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3900 0 0 {name=Mm2c L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 3930 0 0 {name=lmm2cD lab=s2b}
+C {devices/lab_pin.sym} 780 3900 0 0 {name=lmm2cG lab=gr}
+C {devices/lab_pin.sym} 820 3870 0 0 {name=lmm2cS lab=s2c}
+C {devices/lab_pin.sym} 820 3900 0 0 {name=lmm2cB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 4200 0 0 {name=Mm2d L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 4230 0 0 {name=lmm2dD lab=s2c}
+C {devices/lab_pin.sym} 780 4200 0 0 {name=lmm2dG lab=gr}
+C {devices/lab_pin.sym} 820 4170 0 0 {name=lmm2dS lab=vdd}
+C {devices/lab_pin.sym} 820 4200 0 0 {name=lmm2dB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3300 0 0 {name=Mm3a L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3330 0 0 {name=lmm3aD lab=a3}
+C {devices/lab_pin.sym} 1180 3300 0 0 {name=lmm3aG lab=gr}
+C {devices/lab_pin.sym} 1220 3270 0 0 {name=lmm3aS lab=s3a}
+C {devices/lab_pin.sym} 1220 3300 0 0 {name=lmm3aB lab=vdd}
+T {range 1 input unit, four 16/16 LVT in series} 1240 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3600 0 0 {name=Mm3b L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3630 0 0 {name=lmm3bD lab=s3a}
+C {devices/lab_pin.sym} 1180 3600 0 0 {name=lmm3bG lab=gr}
+C {devices/lab_pin.sym} 1220 3570 0 0 {name=lmm3bS lab=s3b}
+C {devices/lab_pin.sym} 1220 3600 0 0 {name=lmm3bB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3900 0 0 {name=Mm3c L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3930 0 0 {name=lmm3cD lab=s3b}
+C {devices/lab_pin.sym} 1180 3900 0 0 {name=lmm3cG lab=gr}
+C {devices/lab_pin.sym} 1220 3870 0 0 {name=lmm3cS lab=s3c}
+C {devices/lab_pin.sym} 1220 3900 0 0 {name=lmm3cB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 4200 0 0 {name=Mm3d L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 4230 0 0 {name=lmm3dD lab=s3c}
+C {devices/lab_pin.sym} 1180 4200 0 0 {name=lmm3dG lab=gr}
+C {devices/lab_pin.sym} 1220 4170 0 0 {name=lmm3dS lab=vdd}
+C {devices/lab_pin.sym} 1220 4200 0 0 {name=lmm3dB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3300 0 0 {name=Mmoa L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3330 0 0 {name=lmmoaD lab=ao}
+C {devices/lab_pin.sym} 1580 3300 0 0 {name=lmmoaG lab=min}
+C {devices/lab_pin.sym} 1620 3270 0 0 {name=lmmoaS lab=soa}
+C {devices/lab_pin.sym} 1620 3300 0 0 {name=lmmoaB lab=vdd}
+T {output unit, four 16/16 LVT in series} 1640 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3600 0 0 {name=Mmob L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3630 0 0 {name=lmmobD lab=soa}
+C {devices/lab_pin.sym} 1580 3600 0 0 {name=lmmobG lab=min}
+C {devices/lab_pin.sym} 1620 3570 0 0 {name=lmmobS lab=sob}
+C {devices/lab_pin.sym} 1620 3600 0 0 {name=lmmobB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3900 0 0 {name=Mmoc L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3930 0 0 {name=lmmocD lab=sob}
+C {devices/lab_pin.sym} 1580 3900 0 0 {name=lmmocG lab=min}
+C {devices/lab_pin.sym} 1620 3870 0 0 {name=lmmocS lab=soc}
+C {devices/lab_pin.sym} 1620 3900 0 0 {name=lmmocB lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 4200 0 0 {name=Mmod L=16 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 4230 0 0 {name=lmmodD lab=soc}
+C {devices/lab_pin.sym} 1580 4200 0 0 {name=lmmodG lab=min}
+C {devices/lab_pin.sym} 1620 4170 0 0 {name=lmmodS lab=vdd}
+C {devices/lab_pin.sym} 1620 4200 0 0 {name=lmmodB lab=vdd}

@@ -29,17 +29,19 @@ foreach pairs {
 }
 
 # CONTROL INVERTERS, BIAS SWITCHES AND PEDESTAL CASCODE
-# Mpc and Mpu sit side by side, so that pd follows the stack of Mpu and Mpl.
-row $base vss 10 {en enb range rangeb ib nb nbr vpc pl out pd}
+# Mpc and Mpu sit side by side, so that pd follows the stack of Mpu and Mpl. The range 1 cascode
+# gate switch is an NMOS here, because vc is too low for a PMOS switch at slow_cold.
+row $base vss 10 {en enb range rangeb ib nb nbr vc vcr vpc pl out pd}
 strip nfet_01v8 0.5 0.15 1 en {enb vss}
 strip nfet_01v8 0.5 0.15 3 range {rangeb vss}
 strip nfet_01v8 1 0.5 5 en {ib nb}
 strip nfet_01v8 1 0.5 7 enb {nb vss}
 strip nfet_01v8 1 0.5 9 rangeb {nb nbr}
 strip nfet_01v8 1 0.5 11 range {nbr vss}
-strip nfet_01v8_lvt 4 1 13 vpc {out pd}
-strip nfet_01v8_lvt 4 1 16 vpc {vpc pl}
-close_row [strip nfet_01v8_lvt 10 5 19.5 pl {vss pl vss pl vss}]
+strip nfet_01v8 1 0.5 13 range {vc vcr}
+strip nfet_01v8_lvt 4 1 15 vpc {out pd}
+strip nfet_01v8_lvt 4 1 18 vpc {vpc pl}
+close_row [strip nfet_01v8_lvt 10 5 21.5 pl {vss pl vss pl vss}]
 
 # PMOS SWITCHES AND CASCODE BIAS
 # Mcb0 and its copy Mpbp share their source stripe.
@@ -47,22 +49,23 @@ row [expr {$top + 3}] vdd 1 {en enb range rangeb vc vcr min gr vpc}
 strip pfet_01v8 1 0.15 1 en {enb vdd}
 strip pfet_01v8 1 0.15 3 range {rangeb vdd}
 strip pfet_01v8 1 0.5 5 en {vc vdd}
-strip pfet_01v8 1 0.5 7 rangeb {vc vcr}
-strip pfet_01v8 1 0.5 9 range {vcr vdd}
-strip pfet_01v8 1 0.5 11 en {min vdd}
-strip pfet_01v8 1 0.5 13 rangeb {min gr}
-strip pfet_01v8 1 0.5 15 range {gr vdd}
-close_row [strip pfet_01v8_lvt 1 8 17.5 vc {vc vdd vpc}] 1
+strip pfet_01v8 1 0.5 7 range {vcr vdd}
+strip pfet_01v8 1 0.5 9 en {min vdd}
+strip pfet_01v8 1 0.5 11 rangeb {min gr}
+strip pfet_01v8 1 0.5 13 range {gr vdd}
+close_row [strip pfet_01v8_lvt 1 12 15.5 vc {vc vdd vpc}] 1
 
 # MIRROR UNITS AND THEIR CASCODES
 # The output unit sits in the middle of the four input units, a dummy closes each end, and every
-# unit has its cascode on its right. The drain of each unit reaches its cascode on a shared track.
+# unit has its cascode on its right. A unit is four fingers in series on shared diffusion, with
+# its three inner stripes left unconnected. The drain of each unit reaches its cascode on a shared
+# track.
 row [expr {$top + 3}] vdd 16 {{a0 a1 a2 a3 ao} min gr vc vcr out}
 strip pfet_01v8_lvt 16 16 1 vdd {vdd vdd}
 set x 19.5
 foreach {unit cascode} {{gr a1} {vcr min} {min a0} {vc min} {min ao} {vc out} {gr a2} {vcr min} {gr a3} {vcr min}} {
     lassign $unit gate drain
-    set right [strip pfet_01v8_lvt 16 16 $x $gate [list vdd $drain]]
+    set right [strip pfet_01v8_lvt 16 16 $x $gate [list vdd - - - $drain]]
     set right [strip pfet_01v8_lvt 8 1 [expr {$right + 1.5}] [lindex $cascode 0] [list $drain [lindex $cascode 1]]]
     set x [expr {$right + 1.9}]
 }
