@@ -292,3 +292,14 @@ Findings of our own benches, not in the plan's review:
      - serious
      - The controller tracks the setpoint in idle.
      - Row ``idle_step``.
+   * - P9
+     - With 8 mismatch samples the mirror's transfer bent by up to 0.143 % of full scale. A
+       threshold offset between the output unit and the input units moves the copy by gm times
+       the offset, and gm of the 16/16 units, which run in moderate inversion, is far from
+       proportional to their current.
+     - serious
+     - Each unit is four 16/16 LVT devices in series. The range 1 cascode gate switch is an
+       NMOS, because the PMOS one sat in weak inversion at slow_cold, and the cascode bias
+       diode is 1/12. Worst samples 0.064 %, 0.076 % and 0.052 % at tt, slow_cold and
+       fast_hot.
+     - ``mirror_linearity`` with 8 samples at every corner.
