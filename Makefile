@@ -107,7 +107,7 @@ test: all
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench once at the corner crossings; the table is in doc/crossings.md.
-CROSSING_BENCHES := settle ctrl_loop keeper_loop conveyor_loop integrator_loop mirror startup bias_kick droop noise convert
+CROSSING_BENCHES := settle ctrl_loop keeper_loop conveyor_loop integrator_loop mirror startup bias_kick droop noise convert idle_step
 CROSSING_CORNERS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
 .PHONY: crossings
 crossings: all
@@ -119,13 +119,13 @@ crossings: all
 	@grep -h "^row " build/crossings/*.log
 
 # DATASHEET CURVES
-# One run of each bench that the datasheet plots, then the pictures in doc/img.
+# One run of each bench that the datasheet plots, without mismatch, then the pictures in doc/img.
 PLOT_BENCHES := settle:tt noise:tt mirror:tt convert:tt
 .PHONY: plots
 plots: all
 	@rm -rf build/plots && mkdir -p build/plots
 	for item in $(PLOT_BENCHES); do \
-	    signoff sim signoff/lanca.toml $${item%%:*} --corner $${item##*:} --out build/plots/$${item%%:*} \
+	    signoff sim signoff/lanca.toml $${item%%:*} --corner $${item##*:} --samples 0 --out build/plots/$${item%%:*} \
 	        > build/plots/$${item%%:*}.log 2>&1 || exit 1; done
 	signoff sim signoff/lanca.toml droop --corner fast_hot --samples 0 --out build/plots/droop > build/plots/droop.log 2>&1
 	python3 scripts/datasheet_plots.py build/plots doc/img --run "make plots, $$(date -u '+%d %b %Y')"

@@ -33,7 +33,9 @@ rv2 v2src v2 1k
 iiref 0 iref 0.5u
 riref iref 0 10g
 
-* The reset state tracks V1, but the operating point converges only with the held node given.
+* The reset state tracks V1, but the operating point converges only with the held node given, and
+* at some corners only through ngspice's transient fallback, which can leave RE far from V1. The
+* trace therefore holds reset for 20 ms.
 .ic v(xchan.vhold)=0.65
 
 .options klu
@@ -58,6 +60,6 @@ echo "E in the conversions $&e_convert V, at the end of the idle $&e_before V, a
 echo "idle_move_mv = $&idle_move"
 echo "step_mv = $&step"
 echo "step_error_mv = $&step_error"
-wrdata idle_step.txt e v(xchan.vhold,we)
+wrdata idle_step.txt v(re,we) v(xchan.vhold,we)
 .endc
 .end

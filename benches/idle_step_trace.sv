@@ -4,7 +4,7 @@
 module idle_step_trace;
 
     localparam real CLK_NS = 97.65625;     // 10.24 MHz bench clock
-    localparam real RELEASE_NS = 300.0;
+    localparam real RELEASE_NS = 20.0e6;
     localparam real TAU_NS = 2.5e6;        // redox decay after each step
     localparam real REDOX = 0.5e-6;
 
@@ -45,8 +45,9 @@ module idle_step_trace;
     always #1000 i_redox = (last_step_ns < 0.0) ? 0.0 : REDOX * $exp(-($realtime - last_step_ns) / TAU_NS);
 
     // RUN
-    // Reset holds the step entry's tracking state, and its release starts a step. The trace
-    // ends 4 ms after the second step.
+    // Reset holds the step entry's tracking state for 20 ms, so that the idle bias brings the cell
+    // to V1 wherever the operating point left it, and its release starts a step. The trace ends
+    // 4 ms after the second step.
     initial begin
         #(RELEASE_NS);
         rst_n = 1'b1;

@@ -44,36 +44,40 @@ With `cal` set at reset and the electrode open, the controller calibrates both r
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone on 23 December 2026. `signoff run` ended SIGNOFF PASS on every configuration: for `signoff/lanca.toml` all 25 rows met and the 4 faults caught, and the four drawn cells each pass in their own configuration. The conveyor, mirror, hold path and keeper are simulated from their extracted layout (capacitance only, parallel fingers merged), and every other cell from its schematic with estimated wire loads, which signoff labels "on the schematic". Rows from the model use parameters from block runs at the same corner. The datasheet (`doc/datasheet.md`) gives the same figures with their netlists and curves.
+Figures from the CI run of `.ci/run` on a clean clone on 24 December 2026. `signoff run` ended SIGNOFF PASS on every configuration: for `signoff/lanca.toml` every row met and the 4 faults caught, and the four drawn cells each pass in their own configuration. The conveyor, mirror, hold path and keeper are simulated from their extracted layout (capacitance only, parallel fingers merged), and every other cell from its schematic with estimated wire loads, which signoff labels "on the schematic". Rows from the model use parameters from block runs at the same corner. The datasheet (`doc/datasheet.md`) gives the same figures with their netlists and curves.
 
 | Row | Limit | Worst figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| noise_hold (.noise estimate of the hold state) | 400 pA | 322.2 pA | fast_hot | noise | met (stretch 250 pA missed) |
-| settling | 1 mV at 500 us | 0.2368 mV | fast_hot | settle | met |
-| droop | 2 mV/s | 0.1891 mV/s | fast_hot, 8 samples | droop | met |
-| mirror_linearity | 0.1% | 0.034% | fast_hot | mirror | met |
-| offset_residual | 1.5 nA | 1.154 nA (0.5 uA range within 0.58 nA) | fast_hot, 12 samples | offset (model) | met |
-| offset_before_trim (reported) | | 68.5 nA (0.5 uA range within 28.2 nA) | fast_hot, 12 samples | offset (model) | printed |
-| dynamic_range | 60 dB | 63.2 dB | fast_hot | dynrange (model) | met |
+| noise_hold (.noise estimate of the hold state) | 400 pA | 318.8 pA | fast_hot | noise | met (stretch 250 pA missed) |
+| settling | 1 mV at 500 us | 0.431 mV | tt, 8 samples | settle | met |
+| settling_corners (our own row) | 1 mV at 500 us | 0.569 mV | fast_hot, 8 samples | settle | met |
+| droop | 2 mV/s | 0.1884 mV/s | fast_hot, 8 samples | droop | met |
+| mirror_linearity | 0.1% | 0.064% | tt, 8 samples | mirror | met |
+| mirror_linearity_corners (our own row) | 0.1% | 0.076% | slow_cold, 8 samples | mirror | met |
+| offset_residual | 1.5 nA | 1.017 nA (0.5 uA range within 0.53 nA) | tt, 12 samples | offset (model) | met |
+| offset_before_trim (reported) | | 55.3 nA (0.5 uA range within 23.6 nA) | fast_hot, 12 samples | offset (model) | printed |
+| dynamic_range | 60 dB | 63.6 dB | fast_hot | dynrange (model) | met |
 | power | 130 uW | 125.3 uW | tt | power | met |
 | conversion | 2 counts | 0 (code 32) | every corner | convert | met |
 | range_2ua (our own row) | 2 counts | 0 (code 48) | every corner | convert_2ua | met |
 | cycle | 2 counts | 0 (code 32) | tt | cycle | met |
+| idle_step (our own row) | 2 mV | 0.39 mV | fast_hot | idle_step | met |
+| idle_move (reported) | | -0.54 mV | fast_hot | idle_step | printed |
 | model_agreement | 2 counts | 0 | every corner | convert (model) | met |
-| control_amp_stability | 45 deg | 54.9 deg | fast_hot, 10 nF | ctrl_loop | met |
-| conveyor_stability | 45 deg | 56.6 deg | fast_hot | conveyor_loop | met |
+| control_amp_stability | 45 deg | 54.9 deg | fast_hot | ctrl_loop | met |
+| conveyor_stability | 45 deg | 57.2 deg | fast_hot | conveyor_loop | met |
 | keeper_stability | 45 deg | 92.3 deg | fast_hot | keeper_loop | met |
 | integrator_stability | 45 deg | 60.7 deg | fast_hot | integrator_loop | met |
 | bias_startup | 100 us | 10.3 us | slow_cold, 1 ms ramp | startup | met |
 | bias_startup_high_supply (our own row) | 100 us | 9.9 us | slow_cold at 1.9 V, 1 ms ramp | startup | met |
 | bias_ring, bias_ring_high_supply (our own rows) | 0.2 | 0 | every corner, slow_cold at 1.9 V | bias_kick | met |
 | droop_slow_cold (our own row) | 2 mV/s | 0.00005 mV/s | slow_cold, 8 samples | droop | met |
-| t0_spread (reported) | | 0.52% | slow_cold | records (model) | printed |
+| t0_spread (reported) | | 0.45% | tt | records (model) | printed |
 | logic_bench, logic_reset | 0 | 0 | | logic (Icarus, RTL with the model) | met |
 | flow_routing | 0 | 0 | | flow (routed netlist) | met |
-| flow_setup, flow_hold | 0 ns | 29.28 ns, 0.212 ns | slow, fast | flow (routed netlist) | met |
+| flow_setup, flow_hold | 0 ns | 28.60 ns, 0.219 ns | slow, fast | flow (routed netlist) | met |
 
-The hold loop crosses at 1617, 1850 and 1803 Hz at tt, slow_cold and fast_hot with 100 nF, and the stray on vhold is 5.0 to 7.5% of Chold (ctrl_loop, same run). The hold path's own stretch row, the sample pedestal, reads 16.2 uV at fast_hot against 15 uV. The crossings of the corners, outside CI, are in `doc/crossings.md`. The three cases found there are mended and kept as rows of our own.
+The locked settling and mirror_linearity rows draw their mismatch samples at tt, and our own rows hold the same limits with 8 samples at slow_cold and fast_hot. The idle_step bench drives the whole channel with the controls that `lanca_ctrl` gives through a cycle of conversions and 20 ms of idle, taken from a trace of the RTL inside the model, and measures the next step from the cell potential just before it to 3 ms after it. The hold loop crosses at 1618, 1855 and 1806 Hz at tt, slow_cold and fast_hot with 100 nF, and the stray on vhold is 4.9 to 7.2% of Chold (ctrl_loop, same run). The hold path's own stretch row, the sample pedestal, reads 16.2 uV at fast_hot against 15 uV. The crossings of the corners, outside CI, are in `doc/crossings.md`. Every case found there is mended, and three of them are kept as rows of our own.
 
 ## Tools
 

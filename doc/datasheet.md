@@ -72,47 +72,51 @@ Without `cal`, the cycle starts as soon as `rst_n` is released, while the idle b
 
 ## Performance
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 23 December 2026, which ended SIGNOFF PASS on every configuration in 2986 s. Each row is judged at tt, slow_cold and fast_hot unless the corner column says otherwise, and the worst corner is given. "Extracted" means that the conveyor, mirror, hold path and keeper were simulated from their extracted layout (capacitance only, parallel fingers merged) wherever the bench contains them, and the other cells from their schematics with estimated wire loads. Model rows run the real-number model with parameters from block runs at the same corner and sample.
+The figures below come from the CI run of `.ci/run` on a clean clone on 24 December 2026, which ended SIGNOFF PASS on every configuration in 3204 s. Each row is judged at tt, slow_cold and fast_hot unless the corner column says otherwise, and the worst corner is given. "Extracted" means that the conveyor, mirror, hold path and keeper were simulated from their extracted layout (capacitance only, parallel fingers merged) wherever the bench contains them, and the other cells from their schematics with estimated wire loads. Model rows run the real-number model with parameters from block runs at the same corner and sample.
 
 | Row | Limit | Worst figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| noise_hold | 400 pA | 322.2 pA (281.1 at slow_cold) | fast_hot | noise | extracted, .noise estimate of the hold state |
-| settling | 1 mV at 500 us | 0.2368 mV (step up), 0.0572 mV (step down) | fast_hot | settle | extracted |
-| droop | 2 mV/s | 0.1891 mV/s | fast_hot, 8 samples | droop | extracted, with mismatch |
-| mirror_linearity | 0.1 % | 0.034 % | fast_hot | mirror | extracted mirror and conveyor |
-| offset_residual | 1.5 nA | 0.58 nA on the 0.5 uA range (tt), 1.154 nA on the 2 uA range (fast_hot) | 12 samples a corner | offset | model |
-| offset_before_trim (reported) | none | 28.2 nA on the 0.5 uA range (slow_cold), 68.5 nA on the 2 uA range (fast_hot) | 12 samples a corner | offset | model |
-| dynamic_range | 60 dB | 63.2 dB | fast_hot | dynrange | model |
+| noise_hold | 400 pA | 318.8 pA (278.0 at slow_cold) | fast_hot | noise | extracted, .noise estimate of the hold state |
+| settling | 1 mV at 500 us | 0.361 mV (step up), 0.431 mV (step down) | tt, 8 samples | settle | extracted, with mismatch |
+| settling_corners (our own) | 1 mV at 500 us | 0.569 mV | slow_cold and fast_hot, 8 samples each | settle | extracted, with mismatch |
+| droop | 2 mV/s | 0.1884 mV/s | fast_hot, 8 samples | droop | extracted, with mismatch |
+| mirror_linearity | 0.1 % | 0.064 % | tt, 8 samples | mirror | extracted mirror and conveyor, with mismatch |
+| mirror_linearity_corners (our own) | 0.1 % | 0.076 % | slow_cold and fast_hot, 8 samples each | mirror | extracted mirror and conveyor, with mismatch |
+| offset_residual | 1.5 nA | 0.53 nA on the 0.5 uA range, 1.017 nA on the 2 uA range (tt) | 12 samples a corner | offset | model |
+| offset_before_trim (reported) | none | 23.6 nA on the 0.5 uA range, 55.3 nA on the 2 uA range (fast_hot) | 12 samples a corner | offset | model |
+| dynamic_range | 60 dB | 63.6 dB | fast_hot | dynrange | model |
 | power | 130 uW | 125.3 uW | tt | power | extracted, controller from its synthesised netlist |
 | conversion | 2 counts | 0 (code 32 at every corner) | all | convert | extracted, whole channel with the controller |
 | range_2ua (our own) | 2 counts | 0 (code 48 at every corner) | all | convert_2ua | extracted, whole channel with the controller |
 | cycle | 2 counts | 0 (code 32) | tt | cycle | extracted, whole channel with the controller |
+| idle_step (our own) | 2 mV | 0.39 mV (0.10 at tt, 0.03 at slow_cold) | fast_hot | idle_step | extracted, whole channel with the controller's traced controls |
+| idle_move (reported) | none | -0.54 mV (-0.26 at tt, -0.12 at slow_cold) | fast_hot | idle_step | extracted, whole channel with the controller's traced controls |
 | model_agreement | 2 counts | 0 (model 32 at every corner) | all | convert | model against the extracted channel |
-| control_amp_stability | 45 deg | 54.9 deg | fast_hot, 10 nF | ctrl_loop | extracted |
-| conveyor_stability | 45 deg | 56.6 deg | fast_hot | conveyor_loop | extracted conveyor and mirror |
+| control_amp_stability | 45 deg | 54.9 deg | fast_hot | ctrl_loop | extracted |
+| conveyor_stability | 45 deg | 57.2 deg | fast_hot | conveyor_loop | extracted conveyor and mirror |
 | keeper_stability | 45 deg | 92.3 deg | fast_hot | keeper_loop | extracted keeper and hold path |
 | integrator_stability | 45 deg | 60.7 deg | fast_hot | integrator_loop | schematic |
 | bias_startup | 100 us | 10.3 us | slow_cold, 1 ms ramp | startup | schematic |
 | bias_startup_high_supply (our own) | 100 us | 9.9 us | slow_cold at 1.9 V, 1 ms ramp | startup | schematic |
 | bias_ring, bias_ring_high_supply (our own) | 0.2 | 0 (no swing back) | all, and slow_cold at 1.9 V | bias_kick | schematic |
 | droop_slow_cold (our own) | 2 mV/s | 0.00005 mV/s | slow_cold, 8 samples | droop | extracted, with mismatch |
-| t0_spread (reported) | none | 0.52 % | slow_cold | records | model |
+| t0_spread (reported) | none | 0.45 % | tt | records | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | logic | controller RTL in Icarus, with the model |
 | flow_routing | 0 | 0 violations | | flow | routed controller |
-| flow_setup, flow_hold | 0 ns | 29.28 ns, 0.212 ns | slow and fast, 5 % derate | flow | routed controller |
+| flow_setup, flow_hold | 0 ns | 28.60 ns, 0.219 ns | slow and fast, 5 % derate | flow | routed controller |
 
-The planted faults were caught in the same run: an integrator Miller capacitor drawn a hundred times too small (integrator_stability, -39.8 deg), the stored offset of the 2 uA range added instead of subtracted in the controller (logic_bench, 6 failures), a trim bit of the wrong weight (conversion, 7 counts, and offset_residual, 27.2 nA) and a missing via on the keeper's output capacitor (LVS of the keeper).
+The planted faults were caught in the same run: an integrator Miller capacitor drawn a hundred times too small (integrator_stability, -39.8 deg), the stored offset of the 2 uA range added instead of subtracted in the controller (logic_bench, 6 failures), a trim bit of the wrong weight (conversion, 7 counts, and offset_residual, 11.6 nA) and a missing via on the keeper's output capacitor (LVS of the keeper).
 
-The hold loop crosses at 1617, 1850 and 1803 Hz at tt, slow_cold and fast_hot with 100 nF, and the stray on vhold is 6.5, 5.0 and 7.5 % of Chold (ctrl_loop, same run). In the cycle bench WE moved 0.30 mV when the step sink turned off.
+The hold loop crosses at 1618, 1855 and 1806 Hz at tt, slow_cold and fast_hot with 100 nF, and the stray on vhold is 6.2, 4.9 and 7.2 % of Chold (ctrl_loop, same run). In the cycle bench WE moved 0.29 mV when the step sink turned off. The idle_step bench runs a cycle of 24 full conversions, 20 ms of idle and the next 200 mV step, and measures the step from the cell potential just before it to 3 ms after it.
 
 ### Rows not met
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| noise_hold_stretch | 250 pA | 281.1 pA at slow_cold, 322.2 pA at fast_hot | The control amplifier gives about 200 pA of it, and the conveyor, mirror and bias generator 100 to 145 pA each (tt). The amplifier's input pair sits at 6 nV/rtHz at 2 kHz against the 5 nV/rtHz of the plan, which would take about 260 uA of tail and 15 uW, while the power row leaves 4.7 uW. |
+| noise_hold_stretch | 250 pA | 278.0 pA at slow_cold, 318.8 pA at fast_hot | The control amplifier gives about 200 pA of it, and the conveyor, mirror and bias generator 100 to 145 pA each (tt). The amplifier's input pair sits at 6 nV/rtHz at 2 kHz against the 5 nV/rtHz of the plan, which would take about 260 uA of tail and 15 uW, while the power row leaves 4.7 uW. |
 | sample_pedestal (hold path, our own stretch row) | 15 uV | 16.2 uV at fast_hot | Most of the step comes from the tri-switch itself and the edge that drives it. The wiring coupling was cut to 0.047 fF, and no other placement of the kit's switch device was tried. |
 
-No binding row is open. The crossings of the corners (slow devices at 1.9 V, fast devices at 1.7 V, and the resistor and capacitor corners) are run outside CI with `make crossings`. Three cases found there were traced and mended, and each is kept as a row of our own (bias_startup_high_supply, bias_ring_high_supply, droop_slow_cold).
+No binding row is open. The crossings of the corners (slow devices at 1.9 V, fast devices at 1.7 V, and the resistor and capacitor corners) are run outside CI with `make crossings`. Four cases found there were traced and mended. Three are kept as rows of our own (bias_startup_high_supply, bias_ring_high_supply, droop_slow_cold), and the fourth changed the start of the idle_step bench.
 
 ## Curves
 
@@ -146,7 +150,7 @@ The conveyor, mirror, hold path and keeper are drawn in Magic with the PDK's dev
 |---|---|---|---|
 | lanca_conveyor | 235.2 um | 231.7 um | 54 504 um² |
 | lanca_holdpath | 219.5 um | 171.1 um | 37 555 um² |
-| lanca_mirror | 188.7 um | 100.9 um | 19 035 um² |
+| lanca_mirror | 413.6 um | 102.7 um | 42 480 um² |
 | lanca_keeper | 122.3 um | 45.4 um | 5 551 um² |
 
 ![Conveyor layout](img/lanca_conveyor.png)
