@@ -44,7 +44,7 @@ With `cal` set at reset and the electrode open, the controller calibrates both r
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone on 24 December 2026. `signoff run` ended SIGNOFF PASS on every configuration: for `signoff/lanca.toml` every row met and the 4 faults caught, and the four drawn cells each pass in their own configuration. The conveyor, mirror, hold path and keeper are simulated from their extracted layout (capacitance only, parallel fingers merged), and every other cell from its schematic with estimated wire loads, which signoff labels "on the schematic". Rows from the model use parameters from block runs at the same corner. The datasheet (`doc/datasheet.md`) gives the same figures with their netlists and curves.
+Figures from the CI run of `.ci/run` on a clean clone on 24 December 2026 (commit "Idle-step bench holds reset for 20 ms; crossings, curves and figures of this tree"). `signoff run` ended SIGNOFF PASS on every configuration: for `signoff/lanca.toml` every row met and the 4 faults caught, and the four drawn cells each pass in their own configuration. The conveyor, mirror, hold path and keeper are simulated from their extracted layout (capacitance only, parallel fingers merged), and every other cell from its schematic with estimated wire loads, which signoff labels "on the schematic". Rows from the model use parameters from block runs at the same corner. The datasheet (`doc/datasheet.md`) gives the same figures with their netlists and curves.
 
 | Row | Limit | Worst figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The project needs the sky130A PDK in `$PDK_ROOT`, ngspice 45 built with d_cosim 
 
 ## Continuous integration
 
-`.ci/run` installs what the project uses and calls `make test`, whose log ends with each configuration's verdict and every failed check and item. The run of 23 December 2026 on 8 cores took 2986 s (50 minutes). The cycle bench sets that time: it took 39 minutes at tt in that run (39 to 48 minutes over our runs), over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 11 minutes and up to 6 GB, most of it in the controller's transistor netlist, the model's offset bench runs 36 times (12 samples at each corner) and once more for the trim fault, and the droop bench runs 8 samples at fast_hot and 8 at slow_cold.
+`.ci/run` installs what the project uses and calls `make test`, whose log ends with each configuration's verdict and every failed check and item. The run of 24 December 2026 on 8 cores took 3210 s (54 minutes) and 165 CPU minutes (user time), over the 150 CPU minutes we aim at, so that a machine with 2 cores stays within two hours. The cycle bench sets the wall time: it took 40 minutes at tt in that run (39 to 48 minutes over our runs), over the 30 minutes we aimed at, and `doc/failures/cycle-bench-cpu.md` records the attempts to shorten it. The power bench takes about 12 minutes and up to 6 GB, most of it in the controller's transistor netlist, the model's offset bench runs 36 times (12 samples at each corner) and once more for the trim fault, the droop bench runs 8 samples at fast_hot and 8 at slow_cold, and the settle and mirror benches 8 samples at each corner.
 
 ## Layout of the repository
 

@@ -72,7 +72,7 @@ Without `cal`, the cycle starts as soon as `rst_n` is released, while the idle b
 
 ## Performance
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 24 December 2026, which ended SIGNOFF PASS on every configuration in 3204 s. Each row is judged at tt, slow_cold and fast_hot unless the corner column says otherwise, and the worst corner is given. "Extracted" means that the conveyor, mirror, hold path and keeper were simulated from their extracted layout (capacitance only, parallel fingers merged) wherever the bench contains them, and the other cells from their schematics with estimated wire loads. Model rows run the real-number model with parameters from block runs at the same corner and sample.
+The figures below come from the CI run of `.ci/run` on a clean clone on 24 December 2026, which ended SIGNOFF PASS on every configuration in 3210 s. Each row is judged at tt, slow_cold and fast_hot unless the corner column says otherwise, and the worst corner is given. "Extracted" means that the conveyor, mirror, hold path and keeper were simulated from their extracted layout (capacitance only, parallel fingers merged) wherever the bench contains them, and the other cells from their schematics with estimated wire loads. Model rows run the real-number model with parameters from block runs at the same corner and sample.
 
 | Row | Limit | Worst figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|

@@ -102,4 +102,4 @@ Other testbenches at tt:
 | offset, 12 samples | pretrim_na, worst | 65.4 | 43.0 |
 | convert | code (32 expected) | 32 | 32 |
 
-The residual of the offset testbench is what the calibration's averaged conversions leave in quarter counts, and it had a sigma near 0.5 nA on both trees (0.50 and 0.58 nA on the 2 uA range). Its worst sample moved from 0.81 to 1.02 nA, while the offset before the trim fell. We did not trace either change further. These testbenches ran at tt only, with the other cells on the schematic as the configuration has them. convert_2ua, cycle, power and the model's other rows were not run, and neither was the transfer on the 0.5 uA range.
+The residual of the offset testbench is what the calibration's averaged conversions leave in quarter counts, and it had a sigma near 0.5 nA on both trees (0.50 and 0.58 nA on the 2 uA range). Its worst sample moved from 0.81 to 1.02 nA, while the offset before the trim fell. We did not trace either change further. These testbenches ran at tt only, with the other cells on the schematic as the configuration has them. convert_2ua, cycle, power and the model's other rows were not part of these runs. The clean-clone CI run of 24 December 2026 on the tree with this change then ran every row of the channel at its corners and met each, with mirror_linearity at 0.064 % (tt, 8 samples) and offset_residual at 1.017 nA (tt). The transfer on the 0.5 uA range was still not run.
