@@ -302,4 +302,5 @@ Findings of our own benches, not in the plan's review:
        NMOS, because the PMOS one sat in weak inversion at slow_cold, and the cascode bias
        diode is 1/12. Worst samples 0.064 %, 0.076 % and 0.052 % at tt, slow_cold and
        fast_hot.
-     - ``mirror_linearity`` with 8 samples at every corner.
+     - ``mirror_linearity`` (8 samples at tt) and ``mirror_linearity_corners`` (8 samples
+       at slow_cold and fast_hot).

@@ -52,20 +52,11 @@ def level(changes, name):
     return [(time, levels[index]) for time, levels in changes]
 
 
-def edges(changes, name, rising):
+def edges(changes, name, rising=None):
+    """Times at which a control changes, only to high or to low where rising is given."""
     found, previous = [], None
     for time, value in level(changes, name):
-        if previous is not None and value != previous and value == int(rising):
-            found.append(time)
-        previous = value
-    return found
-
-
-def steps(changes):
-    """Times at which sel changes, each the start of a step."""
-    found, previous = [], None
-    for time, value in level(changes, "sel"):
-        if previous is not None and value != previous:
+        if previous is not None and value != previous and (rising is None or value == int(rising)):
             found.append(time)
         previous = value
     return found
@@ -73,7 +64,7 @@ def steps(changes):
 
 def cut_idle(changes, finished, idle_kept=IDLE_KEPT, after_step=AFTER_STEP):
     """Changes with the idle before the second step cut to idle_kept, and the bench's key times."""
-    step_times = steps(changes)
+    step_times = edges(changes, "sel")
     if len(step_times) < 2:
         raise ValueError("the trace holds fewer than two steps")
     first, second = step_times[:2]
@@ -109,11 +100,11 @@ def include(changes, times):
     for name in CONTROLS:
         points = [(time, f"{{{value}*vdd}}") for time, value in level(changes, name)]
         if all(value == points[0][1] for _, value in points):
-            lines += [f"vc_{name} s_{name} 0 {points[0][1]}", f"rc_{name} s_{name} c_{name} 1k"]
-            continue
-        words = pwl(points).split(" ")
-        rows = [" ".join(words[k:k + 16]) for k in range(0, len(words), 16)]
-        lines.append(f"vc_{name} s_{name} 0 pwl(" + "\n+ ".join(rows) + ")")
+            lines.append(f"vc_{name} s_{name} 0 {points[0][1]}")
+        else:
+            words = pwl(points).split(" ")
+            rows = [" ".join(words[k:k + 16]) for k in range(0, len(words), 16)]
+            lines.append(f"vc_{name} s_{name} 0 pwl(" + "\n+ ".join(rows) + ")")
         lines.append(f"rc_{name} s_{name} c_{name} 1k")
     return "\n".join(lines) + "\n"
 

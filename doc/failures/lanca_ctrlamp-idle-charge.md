@@ -17,8 +17,8 @@ That reasoning missed the cell itself. It follows vhold through the whole idle, 
 | cell move in idle (mV) | 33.2 | 26.6 | 43.1 |
 | step after the idle, distance from 200 mV (mV) | 33.4 | 26.8 | 43.2 |
 
-The step itself settled, so the error lay in where each step started. Closing the bypass and turning the converter off move the cell by under 0.03 mV, and the settle testbench had stepped 0.5 ms into its idle, before RE had followed far.
+The step itself settled, so the error lay in where each step started. Runs of the channel made before this testbench existed found that closing the bypass and turning the converter off move the cell by under 0.03 mV. The settle testbench had stepped 0.5 ms into its idle, before RE had followed far.
 
 ## Fix
 
-The controller now raises `track` in idle, so the setpoint of the last step drives vhold through the tri-switch for the whole idle and takes up the pair's charge. The idle entry's reset preset tracks as well. The sample onto Chold, the keeper and the three bias levels are unchanged. In the idle_step testbench the cell then moves by -0.23, -0.09 and -0.51 mV in the idle, and the next step is 0.07, 0.05 and 0.36 mV from 200 mV at tt, slow_cold and fast_hot (row idle_step, at most 2 mV).
+The controller now raises `track` in idle, so the setpoint of the last step drives vhold through the tri-switch for the whole idle and takes up the pair's charge. The idle entry's reset preset tracks as well. The sample onto Chold, the keeper and the three bias levels are unchanged. In the idle_step testbench of the clean-clone CI run of 24 December 2026, which holds reset for 20 ms before the first step, the cell now moves by -0.26, -0.12 and -0.54 mV in the idle, and the next step is 0.10, 0.03 and 0.39 mV from 200 mV at tt, slow_cold and fast_hot (row idle_step, at most 2 mV).
